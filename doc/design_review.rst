@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the
+plan. They worked concrete cases through it by hand and reported the faults they could show. A
+second reading of the plan added five more cases (R1 to R5). The table keeps each case, its
+severity, what the design does about it and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The calibrator samples OUT at the rising edge, when the sense amplifier is already back in
+       reset. Every trial reads the reset level, the codes end at 0 or 31 and READY still rises.
+     - serious
+     - The calibrator reads the decision held on DOUT at edge n+2, two cycles a bit.
+     - ``tests/calibration_force.py`` (+20 mV ends at code 8 or below, -20 mV at 23 or above)
+       at tt, ss_cold and ff_hot in ``make test``
+   * - 2
+     - XSPICE bridges default to 1 ns delays and to 0.1 V and 0.9 V thresholds, so the sampled
+       value depends on the corner and a weak high reads unknown. d_cosim also delays its outputs
+       by 1 ns unless told otherwise.
+     - serious
+     - Every bridge and the d_cosim instance have 20 ps delays, and the input thresholds are 0.3
+       and 0.7 of VDD.
+     - ``spice/ophel_macro.spice``, ``bench/macro_harness.spice``; the forced-offset runs of
+       case 1 at ss_cold and ff_hot
+   * - 3
+     - With transparent input latches the end of a write races the new address at CLK fall, and a
+       neighbour in the same row shares the low data line.
+     - serious
+     - Every input, CAL and SLEEP is captured by a positive-edge register, and the wordline falls
+       before precharge starts.
+     - macro_read changes inputs 250 ps after each edge and writes neighbours with opposite data
+   * - 4
+     - Diode PMOS loads put the main pair in triode at fs_hot, so A and the trim step grow about
+       2.5 times and the residual passes 4 mV.
+     - serious
+     - Triode PMOS or rppd loads with at most 0.3 V of drop.
+     - sa_range prints ``drain_margin_mv`` at every corner; trim_range and trim_step rows
+   * - 5
+     - With ladder taps near 0.78 V at ss_cold the auxiliary tail leaves saturation and the range
+       falls to about 31 mV.
+     - serious
+     - VREF is 1.00 V, the auxiliary devices are long and at low overdrive, both tails are switched
+       at their gates.
+     - sa_range prints ``aux_tail_vds_mv`` at every corner; trim_range row
+   * - 6
+     - The search keeps the last code with decision 0, so the residual spans a whole step and the
+       worst sample reaches 3.0 to 3.6 mV.
+     - serious
+     - During CAL the trial sits half a step low (TRIMN from tap 32-k), so the residual lies within
+       half a step.
+     - residual_offset over 16 samples at five corners (sa_trim); trim_step row
+   * - 7
+     - A long wordline window gives a 200 mV split, and the read common mode sits 100 mV under the
+       calibration point, worth 3 to 4 mV of offset.
+     - serious
+     - About 150 ps from wordline to SAE at sf_hot, a split of 30 to 120 mV.
+     - macro_read prints ``sae_split_mv``; sa_trim measures the residual at the read common mode
+   * - 8
+     - Cells that are never written sit at their metastable midpoint and draw 1 to 3 uA each, which
+       corrupts the power figure.
+     - serious
+     - ``spice/gen_array.py`` writes an initial condition on every storage node.
+     - macro_read fails when a storage node sits between 10 % and 90 % of VDD as its power window
+       opens
+   * - 9
+     - The ladders draw 40 uA from VREF with the clock stopped, and gating the bias per access
+       cannot work because VBN takes 2 to 15 ns to settle.
+     - serious
+     - A registered SLEEP switches the ladders and sa_bias off; the first access is four cycles
+       after SLEEP falls.
+     - macro_read sleeps, measures ``standby_ua``, wakes and reads in the first allowed cycle
+   * - 10
+     - An unregistered CAL changes mode in the middle of a cycle, so a write in that cycle can land.
+     - minor
+     - CAL is registered with CE and WE and resets to 1.
+     - macro_read attempts a write of word 21 in the last CAL cycles, after SLEEP has fallen,
+       and reads it back unchanged
+   * - 11
+     - One run of the whole checkerboard takes 56 to 84 minutes.
+     - serious
+     - macro_checkerboard runs four ngspice processes in parallel, each on 16 words, and prints
+       the sum.
+     - function_typical in CI; ``.ci/run`` prints the wall time of every step
+   * - 12
+     - The CPU table left out planted faults, the sense amplifier's own configuration and the
+       model's block runs.
+     - serious
+     - Both circuit faults aim at sa_range; no fault reruns sa_trim or a macro bench.
+     - not built yet: the faults come with the model and the layout (listed in signoff/pending)
+   * - R1
+     - Reset released with SLEEP high: the ladders and bias are off, DOUT holds its old value and
+       the search stores codes 0 or 31, yet READY rises.
+     - serious
+     - CAL overrides SLEEP for the ladders and sa_bias (BIAS_EN = CAL or not SLEEP), and the
+       calibrator waits four cycles before its first trial.
+     - macro_read releases reset with SLEEP high and keeps it high through most of the search;
+       ``tests/calibration_force.py`` checks the search itself
+   * - R2
+     - A4 wired to A5 in the row predecoder leaves 32 words, yet checkerboard data and words at the
+       address extremes all read right.
+     - serious
+     - macro_read writes words 0, 1, 2, 4, 8, 16, 32 and 63 with eight distinct values, mixed bits
+       among them, before reading any back.
+     - macro_read, ``bench/macro_sequence.py``
+   * - R3
+     - The 30 mV split at SAE is printed but never enforced, so an early SAE at sf_hot still reads
+       right with a nominal amplifier.
+     - serious
+     - macro_read prints no ``bits_right_pct`` when the smallest data-line split at SAE over its
+       reads is under 30 mV.
+     - ``bench/macro_read_post.py`` and its test
+   * - R4
+     - No mismatch run of the bitcell, and write margin is never measured.
+     - serious
+     - A fixed-seed mismatch run of the bitcell prints read SNM, write margin and cell current at
+       every corner.
+     - bitcell_mismatch, with rows of the project's own in ``signoff/ophel_macro.toml``
+   * - R5
+     - The calibrator stays clocked during reads but d_cosim draws no current, so read power leaves
+       it out (about 80 uW estimated).
+     - serious
+     - Add the routed calibrator's power from the flow's typical-corner report to read power.
+     - not built yet: needs the OpenROAD flow (listed in signoff/pending)

@@ -1,0 +1,146 @@
+import os
+import sys
+import tempfile
+import unittest
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path[:0] = [HERE, os.path.join(HERE, "..", "bench")]
+
+import macro_measure as measure  # noqa: E402
+import macro_read_post as post  # noqa: E402
+import macro_sequence as sequence  # noqa: E402
+from macro_waves import VDD, macro_read_tables  # noqa: E402
+
+
+class Crossings(unittest.TestCase):
+    def test_rising_and_falling_are_told_apart(self):
+        time = np.linspace(0, 4e-9, 401)
+        wave = np.interp(time, [0, 1e-9, 2e-9, 3e-9], [0, 1.2, 1.2, 0])
+        self.assertAlmostEqual(measure.crossings(time, wave, 0.3, True)[0], 0.25e-9, delta=1e-13)
+        self.assertAlmostEqual(measure.crossings(time, wave, 0.3, False)[0], 2.75e-9, delta=1e-13)
+
+    def test_value_outside_the_run_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.value_at(np.array([0.0, 1.0]), np.array([0.0, 1.0]), 2.0)
+
+
+class AccessTime(unittest.TestCase):
+    time = np.arange(0, 10e-9, 1e-12)
+    clock = np.interp(time, [0, 4.985e-9, 5.015e-9, 10e-9], [0, 0, 1.2, 1.2])
+
+    def test_rising_output_is_timed_at_ninety_percent(self):
+        dout = np.interp(self.time, [0, 6e-9, 6.2e-9, 10e-9], [0, 0, 1.2, 1.2])
+        delay = measure.access_time(self.time, self.clock, dout, 5e-9, 5e-9, 1, 1.2)
+        self.assertAlmostEqual(delay, 1.18e-9, delta=2e-12)
+
+    def test_falling_output_is_timed_at_ten_percent(self):
+        dout = np.interp(self.time, [0, 6e-9, 6.2e-9, 10e-9], [1.2, 1.2, 0, 0])
+        delay = measure.access_time(self.time, self.clock, dout, 5e-9, 5e-9, 0, 1.2)
+        self.assertAlmostEqual(delay, 1.18e-9, delta=2e-12)
+
+    def test_output_that_never_arrives_counts_a_whole_period(self):
+        dout = np.zeros_like(self.time)
+        self.assertEqual(measure.access_time(self.time, self.clock, dout, 5e-9, 5e-9, 1, 1.2), 5e-9)
+
+    def test_missing_clock_edge_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.access_time(self.time, np.zeros_like(self.time), self.clock, 5e-9, 5e-9, 1, 1.2)
+
+
+class Power(unittest.TestCase):
+    def test_two_supplies_add_with_their_own_volts(self):
+        time = np.linspace(0, 10e-9, 11)
+        supplies = [(np.full(11, -100e-6), 1.2), (np.full(11, -40e-6), 1.0)]
+        self.assertAlmostEqual(measure.mean_power(time, supplies, 1e-9, 9e-9), 160e-6, delta=1e-12)
+
+    def test_window_outside_the_run_fails(self):
+        time = np.linspace(0, 10e-9, 11)
+        with self.assertRaises(measure.MeasureError):
+            measure.mean_power(time, [(np.zeros(11), 1.2)], 5e-9, 20e-9)
+
+
+class Tables(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def write(self, name, text):
+        with open(os.path.join(self.folder, name), "w") as handle:
+            handle.write(text)
+        return os.path.join(self.folder, name)
+
+    def test_missing_table_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.load_table(os.path.join(self.folder, "absent.txt"))
+
+    def test_garbled_table_fails(self):
+        for text in ("", "time v(a)\n", "time v(a)\n0 1\n1e-9 x\n", "time v(a)\n0 1 2\n", "time v(a)\n1 0\n0 1\n"):
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                measure.load_table(self.write("t.txt", text))
+
+    def test_garbled_storage_fails(self):
+        for text in ("# none\n", "# x\nxr0c0\n", "# x\nxr0c0 high\n"):
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                measure.load_storage(self.write("s.txt", text))
+
+
+class MacroRead(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+
+    def test_known_waveforms_give_known_figures(self):
+        macro_read_tables(self.folder)
+        values = post.figures(self.folder, VDD, 1.0)
+        self.assertEqual(values["calibration_cycles"], 16)
+        self.assertAlmostEqual(values["access_ns"], 1.0, delta=0.01)
+        self.assertEqual(values["bits_right_pct"], 100.0)
+        self.assertAlmostEqual(values["read_power_uw"], 160.0, delta=0.1)
+        self.assertAlmostEqual(values["standby_ua"], 140.0, delta=0.1)
+        self.assertAlmostEqual(values["sae_split_mv"], 60.0, delta=1.0)
+
+    def test_slowest_read_is_reported_in_either_order(self):
+        reads = [index for index, cycle in enumerate(sequence.macro_read()) if cycle.expect is not None]
+        for slow, fast in ((reads[1], reads[2]), (reads[2], reads[1])):
+            with self.subTest(slow=slow):
+                macro_read_tables(self.folder, access={slow: 1.7e-9, fast: 0.6e-9})
+                self.assertAlmostEqual(post.figures(self.folder, VDD, 1.0)["access_ns"], 1.7, delta=0.01)
+
+    def test_late_ready_counts_more_cycles(self):
+        macro_read_tables(self.folder, ready_edge=30)
+        self.assertEqual(post.figures(self.folder, VDD, 1.0)["calibration_cycles"], 30)
+
+    def test_wrong_bits_are_counted(self):
+        cycles = macro_read_tables(self.folder)
+        reads = [index for index, cycle in enumerate(cycles) if cycle.expect is not None]
+        table = measure.load_table(os.path.join(self.folder, "macro.txt"))
+        # the wake read of word 63 returns 0x9; force bit 1 high in its sample window
+        time = table["time"]
+        last = reads[-1]
+        window = (time > sequence.edge_time(last) + 2e-9) & (time < sequence.edge_time(last + 1) + 1e-9)
+        table["v(dout1)"][window] = VDD
+        names = list(table)
+        with open(os.path.join(self.folder, "macro.txt"), "w") as handle:
+            handle.write(" ".join(names) + "\n")
+            np.savetxt(handle, np.column_stack([table[name] for name in names]), fmt="%.9e")
+        self.assertAlmostEqual(post.figures(self.folder, VDD, 1.0)["bits_right_pct"], 100.0 * (4 * len(reads) - 1) / (4 * len(reads)))
+
+    def test_small_split_withholds_the_bit_count(self):
+        macro_read_tables(self.folder, split=0.02)
+        with self.assertRaises(measure.MeasureError):
+            post.figures(self.folder, VDD, 1.0)
+
+    def test_midrail_storage_node_fails(self):
+        macro_read_tables(self.folder, storage_volts=0.6)
+        with self.assertRaises(measure.MeasureError):
+            post.figures(self.folder, VDD, 1.0)
+
+    def test_missing_storage_file_fails(self):
+        macro_read_tables(self.folder)
+        os.remove(os.path.join(self.folder, "storage.txt"))
+        with self.assertRaises(measure.MeasureError):
+            post.figures(self.folder, VDD, 1.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
