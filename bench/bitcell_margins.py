@@ -1,4 +1,3 @@
-import math
 import os
 import sys
 
@@ -10,23 +9,10 @@ def read_write_sweep(path):
 
     Each row holds BL and Q, then BL and QB, as wrdata writes them.
     """
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise ValueError(f"can't read {path}: {error.strerror}") from None
-    if len(lines) < 10:
-        raise ValueError(f"{path} holds {len(lines)} rows, too few for a sweep")
     points = []
-    for number, words in enumerate(lines, 1):
-        if len(words) != 4:
-            raise ValueError(f"{path} line {number}: expected 4 columns, found {len(words)}")
-        try:
-            bitline, q, again, qb = (float(word) for word in words)
-        except ValueError:
-            raise ValueError(f"{path} line {number}: not a number") from None
-        if not all(math.isfinite(value) for value in (bitline, q, again, qb)) or again != bitline:
-            raise ValueError(f"{path} line {number}: the two sweeps disagree or are not finite")
+    for number, (bitline, q, again, qb) in enumerate(snm.read_rows(path, "a sweep"), 1):
+        if again != bitline:
+            raise ValueError(f"{path} line {number}: the two sweeps disagree")
         points.append((bitline, q, qb))
     if any(b[0] >= a[0] for a, b in zip(points, points[1:])):
         raise ValueError(f"{path}: BL does not fall monotonically")

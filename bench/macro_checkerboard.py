@@ -1,6 +1,3 @@
-"""Whole macro, four ngspice runs in parallel, each calibrating and then writing and reading back the
-checkerboard and its inverse on 16 words; prints the bits read right over all four."""
-
 import os
 import subprocess
 import sys
@@ -8,7 +5,8 @@ import sys
 import macro_measure as measure
 import macro_sequence as sequence
 
-PARTS = 4
+PARTS = sequence.CHECKERBOARD_PARTS
+PARALLEL = 4
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -25,7 +23,8 @@ wrdata {table} v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(ready)
 
 def deck(part, header, netlist):
     harness = open(os.path.join(ROOT, "bench", "macro_harness.spice")).read().replace("$ROOT", ROOT)
-    lines = [f"* ophel-macro checkerboard, words {16 * part} to {16 * part + 15}",
+    first = sequence.WORDS_PER_PART * part
+    lines = [f"* ophel-macro checkerboard, words {first} to {first + sequence.WORDS_PER_PART - 1}",
              f'.include "{header}"', f'.include "{netlist}"',
              f'.include "{STDCELLS.format(pdk=os.environ["PDK_ROOT"])}"',
              f'.include "{ROOT}/spice/ophel_macro.spice"', f'.include "{ROOT}/spice/array.spice"',
@@ -49,41 +48,50 @@ def bits_right(table_path, part, vdd):
     return right, total
 
 
+def start(part, folder, header, netlist):
+    work = os.path.join(folder, f"part{part}")
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "run.sp"), "w") as handle:
+        handle.write(deck(part, header, netlist))
+    log = open(os.path.join(work, "run.log"), "w")
+    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    return part, work, log, process
+
+
+def finish(run, vdd):
+    """Bits right and read of one finished part, or None where it failed."""
+    part, work, log, process = run
+    process.wait()
+    log.close()
+    text = open(os.path.join(work, "run.log")).read()
+    if process.returncode or "Error" in text or "aborted" in text:
+        print(f"macro_checkerboard: part {part} failed, see {work}/run.log", file=sys.stderr)
+        return None
+    try:
+        return bits_right(os.path.join(work, f"part{part}.txt"), part, vdd)
+    except measure.MeasureError as error:
+        print(f"macro_checkerboard: part {part}: {error}", file=sys.stderr)
+        return None
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runs = []
-    for part in range(PARTS):
-        work = os.path.join(folder, f"part{part}")
-        os.makedirs(work, exist_ok=True)
-        with open(os.path.join(work, "run.sp"), "w") as handle:
-            handle.write(deck(part, header, netlist))
-        log = open(os.path.join(work, "run.log"), "w")
-        runs.append((part, work, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=work, stdout=log, stderr=subprocess.STDOUT)))
-    failed = False
-    right = total = 0
-    for part, work, log, process in runs:
-        process.wait()
-        log.close()
-        text = open(os.path.join(work, "run.log")).read()
-        if process.returncode or "Error" in text or "aborted" in text:
-            print(f"macro_checkerboard: part {part} failed, see {work}/run.log", file=sys.stderr)
-            failed = True
-            continue
-        try:
-            part_right, part_total = bits_right(os.path.join(work, f"part{part}.txt"), part, vdd)
-        except measure.MeasureError as error:
-            print(f"macro_checkerboard: part {part}: {error}", file=sys.stderr)
-            failed = True
-            continue
-        print(f"bits_right_part{part} = {part_right}")
-        right += part_right
-        total += part_total
-    if failed:
+
+    # eight parts, four ngspice processes at a time; a part of 16 words took over 25 minutes
+    results = {}
+    for wave in range(0, PARTS, PARALLEL):
+        runs = [start(part, folder, header, netlist) for part in range(wave, min(wave + PARALLEL, PARTS))]
+        for run in runs:
+            results[run[0]] = finish(run, vdd)
+
+    if any(result is None for result in results.values()):
         return 1
-    print(f"bits_read = {total}")
-    print(f"bits_right = {right}")
+    for part in range(PARTS):
+        print(f"bits_right_part{part} = {results[part][0]}")
+    print(f"bits_read = {sum(result[1] for result in results.values())}")
+    print(f"bits_right = {sum(result[0] for result in results.values())}")
     return 0
 
 

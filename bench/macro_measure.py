@@ -1,5 +1,3 @@
-"""Figures of the whole-macro benches, from ngspice wrdata tables."""
-
 import numpy as np
 
 

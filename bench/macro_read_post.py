@@ -1,5 +1,3 @@
-"""Figures of macro_read from the tables its deck wrote in the run folder."""
-
 import os
 import sys
 

@@ -1,5 +1,3 @@
-"""Cycle sequences of the whole-macro benches and the PWL stimulus that drives them."""
-
 from dataclasses import dataclass, field
 
 PERIOD = 5e-9
@@ -83,14 +81,18 @@ def macro_read():
 
 # MACRO_CHECKERBOARD
 # Cell (row, column) holds (row + column) mod 2, so a word holds all ones or all zeros, and its
-# value is A2 xor A0. Each of the four parts covers 16 words (four rows).
+# value is A2 xor A0. Each of the eight parts covers 8 words (two rows).
 def checkerboard_value(address, inverse=False):
     value = ((address >> 2) ^ address) & 1
     return (0xF if value else 0x0) ^ (0xF if inverse else 0x0)
 
 
+CHECKERBOARD_PARTS = 8
+WORDS_PER_PART = 64 // CHECKERBOARD_PARTS
+
+
 def macro_checkerboard(part):
-    words = range(16 * part, 16 * part + 16)
+    words = range(WORDS_PER_PART * part, WORDS_PER_PART * (part + 1))
     cycles = calibration()
     for inverse in (False, True):
         cycles += [write(address, checkerboard_value(address, inverse)) for address in words]

@@ -1,10 +1,3 @@
-"""Decks of the four sense amplifiers with their ladders, bias, output latches and calibrator.
-
-Both decks must place the same devices first and in the same order. ngspice draws mismatch
-per instance in netlist order, so only then does a trip point measured at forced codes belong
-to the amplifiers that the calibrator trimmed in the other deck.
-"""
-
 import os
 import subprocess
 from pathlib import Path
@@ -27,6 +20,9 @@ class SimulationError(Exception):
 
 
 # SHARED PREFIX
+# ngspice draws mismatch per instance in netlist order, so both decks place these devices first
+# and in the same order; only then does a trip point measured at forced codes belong to the
+# amplifiers that the calibrator trimmed in the other deck.
 def shared_prefix():
     """Sense path, code buffers and DOUT loads, identical in both decks and placed first."""
     lines = ["xbias bias_en vbn vdd 0 sa_bias", "xsae_delay sae_go sae vdd 0 sae_delay"]

@@ -5,19 +5,16 @@ import sys
 DEADBAND = 0.5e-3  # volts, curves closer than this count as touching
 
 
-def read_butterfly(path):
-    """The two half-cell curves as lists of (input, output) points.
-
-    Each row holds the forced Q and the QB it gives, then the forced QB and the Q it gives.
-    """
+def read_rows(path, what):
+    """Rows of four finite numbers from a wrdata file, at least ten of them."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise ValueError(f"can't read {path}: {error.strerror}") from None
     if len(lines) < 10:
-        raise ValueError(f"{path} holds {len(lines)} rows, too few for a transfer curve")
-    forward, backward = [], []
+        raise ValueError(f"{path} holds {len(lines)} rows, too few for {what}")
+    rows = []
     for number, words in enumerate(lines, 1):
         if len(words) != 4:
             raise ValueError(f"{path} line {number}: expected 4 columns, found {len(words)}")
@@ -27,6 +24,17 @@ def read_butterfly(path):
             raise ValueError(f"{path} line {number}: not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise ValueError(f"{path} line {number}: not a finite number")
+        rows.append(values)
+    return rows
+
+
+def read_butterfly(path):
+    """The two half-cell curves as lists of (input, output) points.
+
+    Each row holds the forced Q and the QB it gives, then the forced QB and the Q it gives.
+    """
+    forward, backward = [], []
+    for values in read_rows(path, "a transfer curve"):
         forward.append((values[0], values[1]))
         backward.append((values[2], values[3]))
     for name, curve in (("first", forward), ("second", backward)):

@@ -62,6 +62,17 @@ Sense path
   about 0.7, and that gain is capped by the drain-margin rule at ff_hot, where the bias current
   is twice that at ss_cold. A 30 mV range then covers about 1.4 sigma, so residual_offset is
   expected to miss. This is the first recorded attempt on that row.
+- **Offset that depends on the SAE edge.** The first sa_trim bench drove SAE in its trip runs
+  from a kit buffer, while the calibration loop gets SAE from sae_delay. The same mismatch
+  sample then gave quite different trip points (amplifier 0 of sample 1 at tt: 5.4 mV at the
+  reset code with the buffer, 25.9 mV through sae_delay), so the trip runs did not measure the
+  amplifiers as the loop had trimmed them. Both decks now share the sae_delay instance, and the
+  bench drives its input.
+- **Residual that moves with the common mode.** In the sa_trim runs at tt (two samples, eight
+  amplifiers) the trip point at the found code moved by up to 9.5 mV when both inputs dropped
+  60 mV, against 1 mV budgeted. The amplifiers with the largest untrimmed offsets move most,
+  because their trim cancels a large offset with a current ratio that the common mode changes.
+  The residual row stays open with the untrimmed offset above.
 
 Calibration loop
 ----------------
@@ -80,6 +91,12 @@ Calibration loop
 
 Tools and flow
 --------------
+
+- **Checkerboard runs over 25 minutes.** Four parallel runs of 16 words (84 cycles each) read
+  all 512 bits right at tt but took 31 minutes each, over the 25 minutes allowed for one run.
+  Memory traffic of four large simulations side by side slows each by about half against the
+  14.8 s a cycle measured alone. The bench now runs eight parts of 8 words (52 cycles each),
+  four at a time.
 
 - **xschem took only the last --tcl.** Two ``--tcl`` options on one command line dropped
   ``top_is_subckt``, and the netlists came out without their .subckt line. The Makefile now

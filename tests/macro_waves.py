@@ -1,5 +1,3 @@
-"""Synthetic macro_read waveforms with known figures, for the measurement tests."""
-
 import numpy as np
 
 import macro_sequence as sequence

@@ -43,21 +43,27 @@ class Checkerboard(unittest.TestCase):
         self.assertEqual(sequence.checkerboard_value(0b101), 0x0)
         self.assertEqual(sequence.checkerboard_value(0b101, inverse=True), 0xF)
 
-    def test_each_part_reads_128_bits_over_both_patterns(self):
-        for part in range(4):
+    def test_each_part_reads_64_bits_over_both_patterns(self):
+        for part in range(8):
             reads = [cycle for cycle in sequence.macro_checkerboard(part) if cycle.expect is not None]
-            self.assertEqual(len(reads), 32)
-            self.assertEqual({cycle.address for cycle in reads}, set(range(16 * part, 16 * part + 16)))
+            self.assertEqual(len(reads), 16)
+            self.assertEqual({cycle.address for cycle in reads}, set(range(8 * part, 8 * part + 8)))
+
+    def test_parts_cover_all_words_once(self):
+        words = [cycle.address for part in range(checkerboard.PARTS)
+                 for cycle in sequence.macro_checkerboard(part) if cycle.expect is not None]
+        self.assertEqual(sorted(set(words)), list(range(64)))
+        self.assertEqual(len(words), 128)
 
     def test_right_words_count_every_bit(self):
         write_table(self.path, 2)
-        self.assertEqual(checkerboard.bits_right(self.path, 2, VDD), (128, 128))
+        self.assertEqual(checkerboard.bits_right(self.path, 2, VDD), (64, 64))
 
     def test_one_wrong_bit_is_counted(self):
         cycles = sequence.macro_checkerboard(1)
         last = max(index for index, cycle in enumerate(cycles) if cycle.expect is not None)
         write_table(self.path, 1, wrong=last)
-        self.assertEqual(checkerboard.bits_right(self.path, 1, VDD), (127, 128))
+        self.assertEqual(checkerboard.bits_right(self.path, 1, VDD), (63, 64))
 
     def test_missing_table_fails(self):
         with self.assertRaises(measure.MeasureError):

@@ -68,7 +68,32 @@ ladders and bias stay on during calibration even when SLEEP is high.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations (every block as transistors, the calibrator in
+d_cosim), run on 2026-12-25. "Full run" is `signoff run signoff/ophel_macro.toml` started at
+13:01 and stopped once the five macro_read corners and 7 sa_trim samples at tt had finished;
+the other figures come from `signoff sim signoff/ophel_macro.toml BENCH` at the corners named.
+No layout has been drawn or extracted yet, so no figure comes from an extracted layout.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| read_access | 2.5 ns max | 2.05 ns (0.90 ns at ff_hot, 1.25 ns at tt) | ss_cold | full run, macro_read, five corners |
+| calibration_cycles | 40 max | 16 cycles | every corner | full run, macro_read |
+| function_corners | 100 % | 100 % of 72 bits a corner | every corner | full run, macro_read |
+| function_typical | 512 bits | 512 bits | tt | `signoff sim`, macro_checkerboard, tt, four parts of 16 words |
+| read_power | 500 uW max | 348 uW (calibrator not counted) | tt | full run, macro_read |
+| read_snm | 120 mV min | 243 mV | fs_hot | `signoff sim`, bitcell_snm, five corners |
+| trim_range | 30 mV min | 31.6 mV | ss_cold | `signoff sim`, sa_range, five corners |
+| trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | `signoff sim`, sa_range, five corners |
+| residual_offset | 4 mV max | 51.3 mV at tt (7 samples), 9.3 mV at ss_cold (2 samples); unmet | tt, ss_cold | full run, sa_trim; `signoff sim`, sa_trim, ss_cold, 2 samples |
+| resolve_time | 600 ps max | 1057 ps (window: an amplifier resolved 8 mV the wrong way); unmet | ss_cold, 2 samples | `signoff sim`, sa_trim, ss_cold |
+| untrimmed_offset_sigma (printed) | none | 31.7 mV over 7 samples (amplifier 0) | tt | full run, sa_trim |
+| standby_leakage (stretch) | 0.5 uA max | 3.27 uA; unmet | ff_hot | full run, macro_read |
+| model_agreement, logic and flow rows | | not built yet | | |
+
+The data-line split at SAE is 70 mV at sf_hot and 93 mV at ff_hot (macro_read, full run), inside
+the 30 to 120 mV window of the timing budget. The project's own bitcell mismatch rows (16
+samples a corner) give a smallest read SNM of 211 mV (fs_hot) and a smallest write margin of
+347 mV (ss_cold). Every row that is not met stands in signoff/pending with its reason.
 
 ## Using it
 
@@ -111,11 +136,15 @@ compares them with their generators' output.
 
 The macro with its bench drivers and loads holds about 4,500 elements, 4,323 of them in the
 macro (2,304 in the array). We measured the cost of a clock cycle on a 30 ns run at tt with the
-final options (reltol=1e-3, trtol=1, gear, rshunt=1e12), one ngspice thread: 846 time points
+simulator options of the benches (reltol=1e-3, trtol=1, gear, rshunt=1e12) and a largest step of
+100 ps (the benches now allow 200 ps), one ngspice thread: 846 time points
 and 88.5 s of transient analysis, so 14.8 s and about 140 time points a cycle, plus 55 s for the
 operating point. With trtol left at 7 the same run took 9.5 s a cycle, but a nominal
-calibration then ended at the wrong code (see the design failure notes). macro_read runs 58 cycles and each
-of the four checkerboard runs 88, so neither passes 25 minutes at tt.
+calibration then ended at the wrong code (see the design failure notes). macro_read runs 54
+cycles and each of the four checkerboard runs 84. In the full run the five macro_read corners
+took 17.7 to 20.6 minutes of wall time each, with seven simulations sharing the eight cores.
+Each of the four 16-word checkerboard runs took 31 minutes, so the bench now splits the 64
+words into eight runs of 52 cycles and runs them four at a time.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
