@@ -9,8 +9,8 @@ import trip
 # SEARCH
 # found code at VDD, found code 60 mV lower, reset code at VDD; an amplifier whose offset lies
 # outside the trim range still has its residual found
-WINDOWS_MV = (64.0, 64.0, 96.0)
-STEPS = 8  # 0.25 mV at the found code, 0.38 mV at the reset code
+WINDOWS_MV = (128.0, 128.0, 160.0)
+STEPS = 9  # 0.5 mV at the found code, 0.63 mV at the reset code
 RESOLVE_MV = 8.0
 
 

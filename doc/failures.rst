@@ -61,18 +61,23 @@ Sense path
   against 7 mV. The latch dominates, because the preamplifier's gain at the decision is only
   about 0.7, and that gain is capped by the drain-margin rule at ff_hot, where the bias current
   is twice that at ss_cold. A 30 mV range then covers about 1.4 sigma, so residual_offset is
-  expected to miss. This is the first recorded attempt on that row.
+  expected to miss. The sa_trim runs at tt measured a sigma of 31.7 mV at the reset code over
+  seven samples (amplifier 0). This is the first recorded attempt on that row.
 - **Offset that depends on the SAE edge.** The first sa_trim bench drove SAE in its trip runs
   from a kit buffer, while the calibration loop gets SAE from sae_delay. The same mismatch
   sample then gave quite different trip points (amplifier 0 of sample 1 at tt: 5.4 mV at the
   reset code with the buffer, 25.9 mV through sae_delay), so the trip runs did not measure the
   amplifiers as the loop had trimmed them. Both decks now share the sae_delay instance, and the
   bench drives its input.
-- **Residual that moves with the common mode.** In the sa_trim runs at tt (two samples, eight
-  amplifiers) the trip point at the found code moved by up to 9.5 mV when both inputs dropped
-  60 mV, against 1 mV budgeted. The amplifiers with the largest untrimmed offsets move most,
+- **Residual that moves with the common mode.** In the sa_trim runs at tt (seven samples, 28
+  amplifiers) the trip point at the found code moved by up to 13.5 mV when both inputs dropped
+  60 mV (28.5 mV for an amplifier left at code 0 or 31), against 1 mV budgeted. The amplifiers with the largest untrimmed offsets move most,
   because their trim cancels a large offset with a current ratio that the common mode changes.
   The residual row stays open with the untrimmed offset above.
+- **Trip point outside the search window.** In the CI run, one sample at tt (sample 8) stopped
+  with an amplifier whose trip point at the found code and the read common mode lay beyond the
+  +-64 mV window, so that sample printed no figure. The windows are now +-128 mV at the found
+  code and +-160 mV at the reset code, with one more bisection step.
 
 Calibration loop
 ----------------
@@ -82,7 +87,6 @@ Calibration loop
   Every vector in the macro and the benches lists its most significant bit first.
 - **d_cosim output delay.** Besides the bridges, d_cosim itself delays its outputs by 1 ns by
   default, a fifth of the clock period. The instance sets ``delay=20p``.
-
 - **Wrong codes with loose time steps.** With reltol=1e-3 and trtol=7, a nominal calibration
   ended at code 31 on all four amplifiers, and its decisions alternated from cycle to cycle at a
   fixed code. With reltol=1e-4 or with trtol=1 it ended at code 15, as it should for a
@@ -96,8 +100,9 @@ Tools and flow
   all 512 bits right at tt but took 31 minutes each, over the 25 minutes allowed for one run.
   Memory traffic of four large simulations side by side slows each by about half against the
   14.8 s a cycle measured alone. The bench now runs eight parts of 8 words (52 cycles each),
-  four at a time.
-
+  four at a time. Its first four parts read all 256 bits right at tt, but took 25.5 to
+  26 minutes with ten simulations sharing the eight cores, so the margin to 25 minutes depends
+  on what else runs beside it.
 - **xschem took only the last --tcl.** Two ``--tcl`` options on one command line dropped
   ``top_is_subckt``, and the netlists came out without their .subckt line. The Makefile now
   passes both settings in one option.

@@ -79,7 +79,7 @@ No layout has been drawn or extracted yet, so no figure comes from an extracted 
 | read_access | 2.5 ns max | 2.05 ns (0.90 ns at ff_hot, 1.25 ns at tt) | ss_cold | full run, macro_read, five corners |
 | calibration_cycles | 40 max | 16 cycles | every corner | full run, macro_read |
 | function_corners | 100 % | 100 % of 72 bits a corner | every corner | full run, macro_read |
-| function_typical | 512 bits | 512 bits | tt | `signoff sim`, macro_checkerboard, tt, four parts of 16 words |
+| function_typical | 512 bits | 512 bits | tt | `signoff sim`, macro_checkerboard, tt, four parts of 16 words; the eight-part bench read its first four parts (256 bits) right before that run was stopped |
 | read_power | 500 uW max | 348 uW (calibrator not counted) | tt | full run, macro_read |
 | read_snm | 120 mV min | 243 mV | fs_hot | `signoff sim`, bitcell_snm, five corners |
 | trim_range | 30 mV min | 31.6 mV | ss_cold | `signoff sim`, sa_range, five corners |
@@ -144,7 +144,9 @@ calibration then ended at the wrong code (see the design failure notes). macro_r
 cycles and each of the four checkerboard runs 84. In the full run the five macro_read corners
 took 17.7 to 20.6 minutes of wall time each, with seven simulations sharing the eight cores.
 Each of the four 16-word checkerboard runs took 31 minutes, so the bench now splits the 64
-words into eight runs of 52 cycles and runs them four at a time.
+words into eight runs of 52 cycles and runs them four at a time. Its first four runs took 25.5
+to 26 minutes while a CI run shared the machine (ten simulations on eight cores); alone, a
+52-cycle run is about 13 minutes of simulation.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
