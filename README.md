@@ -146,7 +146,7 @@ took 17.7 to 20.6 minutes of wall time each, with seven simulations sharing the 
 Each of the four 16-word checkerboard runs took 31 minutes, so the bench now splits the 64
 words into eight runs of 52 cycles and runs them four at a time. Its first four runs took 25.5
 to 26 minutes while a CI run shared the machine (ten simulations on eight cores); alone, a
-52-cycle run is about 13 minutes of simulation.
+52-cycle run should take about 14 minutes by the cost a cycle above.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
