@@ -84,9 +84,9 @@ No layout has been drawn or extracted yet, so no figure comes from an extracted 
 | read_snm | 120 mV min | 243 mV | fs_hot | `signoff sim`, bitcell_snm, five corners |
 | trim_range | 30 mV min | 31.6 mV | ss_cold | `signoff sim`, sa_range, five corners |
 | trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | `signoff sim`, sa_range, five corners |
-| residual_offset | 4 mV max | 51.3 mV at tt (7 samples), 9.3 mV at ss_cold (2 samples); unmet | tt, ss_cold | full run, sa_trim; `signoff sim`, sa_trim, ss_cold, 2 samples |
+| residual_offset | 4 mV max | 51.3 mV at tt to 63.3 mV at sf_hot (worst amplifier of 12 to 16 samples a corner); unmet | tt, ss_cold, ff_hot, sf_hot | CI run of `signoff run` on a clean clone, sa_trim samples finished by 15:14 |
 | resolve_time | 600 ps max | 1057 ps (window: an amplifier resolved 8 mV the wrong way); unmet | ss_cold, 2 samples | `signoff sim`, sa_trim, ss_cold |
-| untrimmed_offset_sigma (printed) | none | 31.7 mV over 7 samples (amplifier 0) | tt | full run, sa_trim |
+| untrimmed_offset_sigma (printed) | none | 29.0 mV at tt, 30.8 to 39.2 mV elsewhere (amplifier 0) | four corners | same CI run |
 | standby_leakage (stretch) | 0.5 uA max | 3.27 uA; unmet | ff_hot | full run, macro_read |
 | model_agreement, logic and flow rows | | not built yet | | |
 
