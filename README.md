@@ -71,7 +71,8 @@ ladders and bias stay on during calibration even when SLEEP is high.
 All figures come from schematic simulations (every block as transistors, the calibrator in
 d_cosim), run on 2026-12-25. "Full run" is `signoff run signoff/ophel_macro.toml` started at
 13:01 and stopped once the five macro_read corners and 7 sa_trim samples at tt had finished;
-the other figures come from `signoff sim signoff/ophel_macro.toml BENCH` at the corners named.
+"CI run" is `bash .ci/run` on a clean clone, started at 13:56; the other figures come from
+`signoff sim signoff/ophel_macro.toml BENCH` at the corners named.
 No layout has been drawn or extracted yet, so no figure comes from an extracted layout.
 
 | Row | Limit | Figure | Where | Run |
