@@ -74,9 +74,9 @@ Sense path
   60 mV (28.5 mV for an amplifier left at code 0 or 31), against 1 mV budgeted. The amplifiers with the largest untrimmed offsets move most,
   because their trim cancels a large offset with a current ratio that the common mode changes.
   The residual row stays open with the untrimmed offset above.
-- **Trip point outside the search window.** In the CI run, one sample at tt (sample 8) stopped
-  with an amplifier whose trip point at the found code and the read common mode lay beyond the
-  +-64 mV window, so that sample printed no figure. The windows are now +-128 mV at the found
+- **Trip point outside the search window.** In the CI run, seven of the 80 sa_trim samples
+  (samples 5 and 8 at ff_hot, sf_hot and fs_hot, and sample 8 at tt) stopped with an amplifier
+  whose trip point at the found code lay beyond the +-64 mV window, so they printed no figure. The windows are now +-128 mV at the found
   code and +-160 mV at the reset code, with one more bisection step.
 
 Calibration loop
