@@ -6,7 +6,8 @@ import macro_measure as measure
 import macro_sequence as sequence
 
 PARTS = sequence.CHECKERBOARD_PARTS
-PARALLEL = 4
+# one ngspice process a core, up to all eight parts at once
+PARALLEL = min(PARTS, len(os.sched_getaffinity(0)))
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STDCELLS = "{pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
@@ -79,7 +80,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # eight parts, four ngspice processes at a time; a part of 16 words took over 25 minutes
+    # eight parts of 8 words, because a part of 16 words took over 25 minutes
     results = {}
     for wave in range(0, PARTS, PARALLEL):
         runs = [start(part, folder, header, netlist) for part in range(wave, min(wave + PARALLEL, PARTS))]

@@ -102,7 +102,18 @@ Tools and flow
   14.8 s a cycle measured alone. The bench now runs eight parts of 8 words (52 cycles each),
   four at a time. Its first four parts read all 256 bits right at tt, but took 25.5 to
   26 minutes with ten simulations sharing the eight cores, so the margin to 25 minutes depends
-  on what else runs beside it.
+  on what else runs beside it. Eight copies of a 30 ns macro run side by side on the eight cores
+  took 142 to 149 s against 140 s alone: the slowdown came from more simulations than cores.
+  The bench now starts one part a core, all eight at once.
+- **CI over 100 minutes.** The CI run of the whole first cut took 6,286 s. The sense-amplifier
+  samples (80 of them, about 5 CPU-minutes each) held the cores for most of it, and the
+  checkerboard, whose row signoff starts last, then ran its two waves of four parts on half the
+  machine. The fix runs all eight parts at once and adds ngspice's KLU solver, which ran a
+  calibration 16 % faster with the same codes.
+- **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
+  verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
+  run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the
+  verdict from its last line and also checks signoff's exit status.
 - **xschem took only the last --tcl.** Two ``--tcl`` options on one command line dropped
   ``top_is_subckt``, and the netlists came out without their .subckt line. The Makefile now
   passes both settings in one option.

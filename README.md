@@ -85,7 +85,7 @@ No layout has been drawn or extracted yet, so no figure comes from an extracted 
 | read_snm | 120 mV min | 243 mV | fs_hot | `signoff sim`, bitcell_snm, five corners |
 | trim_range | 30 mV min | 31.6 mV | ss_cold | `signoff sim`, sa_range, five corners |
 | trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | `signoff sim`, sa_range, five corners |
-| residual_offset | 4 mV max | 51.3 mV at tt to 63.3 mV at sf_hot (worst amplifier of 12 to 16 samples a corner); unmet | tt, ss_cold, ff_hot, sf_hot | CI run of `signoff run` on a clean clone, sa_trim samples finished by 15:14 |
+| residual_offset | 4 mV max | 119.75 mV (sf_hot sample 8); 10 of 80 samples within 4 mV; unmet | five corners, 16 samples each | CI run of commit 7036834 |
 | resolve_time | 600 ps max | 1057 ps (window: an amplifier resolved 8 mV the wrong way); unmet | ss_cold, 2 samples | `signoff sim`, sa_trim, ss_cold |
 | untrimmed_offset_sigma (printed) | none | 29.0 mV at tt, 30.8 to 39.2 mV elsewhere (amplifier 0) | four corners | same CI run |
 | standby_leakage (stretch) | 0.5 uA max | 3.27 uA; unmet | ff_hot | full run, macro_read |
@@ -136,18 +136,23 @@ compares them with their generators' output.
 ## Simulation cost
 
 The macro with its bench drivers and loads holds about 4,500 elements, 4,323 of them in the
-macro (2,304 in the array). We measured the cost of a clock cycle on a 30 ns run at tt with the
-simulator options of the benches (reltol=1e-3, trtol=1, gear, rshunt=1e12) and a largest step of
-100 ps (the benches now allow 200 ps), one ngspice thread: 846 time points
-and 88.5 s of transient analysis, so 14.8 s and about 140 time points a cycle, plus 55 s for the
-operating point. With trtol left at 7 the same run took 9.5 s a cycle, but a nominal
-calibration then ended at the wrong code (see the design failure notes). macro_read runs 54
-cycles and each of the four checkerboard runs 84. In the full run the five macro_read corners
-took 17.7 to 20.6 minutes of wall time each, with seven simulations sharing the eight cores.
-Each of the four 16-word checkerboard runs took 31 minutes, so the bench now splits the 64
-words into eight runs of 52 cycles and runs them four at a time. Its first four runs took 25.5
-to 26 minutes while a CI run shared the machine (ten simulations on eight cores); alone, a
-52-cycle run should take about 14 minutes by the cost a cycle above.
+macro (2,304 in the array), and 12,744 circuit equations once the device models' internal nodes
+are counted. The cost of a clock cycle was measured on a 30 ns run at tt with the simulator
+options of the benches of that time (reltol=1e-3, trtol=1, gear, rshunt=1e12) and a largest
+step of 100 ps (the benches now allow 200 ps), one ngspice thread: 846 time points and 88.5 s
+of transient analysis, so 14.8 s and about 140 time points a cycle, plus 55 s for the operating
+point. With trtol left at 7 the same run took 9.5 s a cycle, but a nominal calibration then
+ended at the wrong code (see the design failure notes). Device evaluation takes nearly 90 % of
+the analysis time; the sparse KLU solver, now in the options, cuts the matrix factor time of
+the macro to a third, and a sense-path calibration at tt ran 16 % faster with it (117 s to
+98 s) and found the same codes.
+
+macro_read runs 54 cycles. Four 16-word checkerboard runs of 84 cycles took 31 minutes each
+with ten simulations sharing the eight cores, over the 25 minutes allowed for one run, so the
+bench splits the 64 words into eight runs of 52 cycles and starts one a core, all eight at once
+on an eight-core machine. Eight copies of the 30 ns macro run side by side took 142 to 149 s
+against 140 s for one alone, so the earlier slowdown came from more simulations than cores, not
+from memory traffic.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
