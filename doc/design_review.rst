@@ -89,7 +89,7 @@ severity, what the design does about it and the test or run that covers it.
      - serious
      - macro_checkerboard runs the checkerboard in parallel ngspice processes, each calibrating
        the macro, and prints the sum. Runs of 16 words took 31 minutes each, so it now runs
-       eight parts of 8 words, four processes at a time.
+       eight parts of 8 words, one process a core.
      - function_typical in CI; ``.ci/run`` prints the wall time of every step
    * - 12
      - The CPU table left out planted faults, the sense amplifier's own configuration and the

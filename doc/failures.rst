@@ -108,8 +108,11 @@ Tools and flow
 - **CI over 100 minutes.** The CI run of the whole first cut took 6,286 s. The sense-amplifier
   samples (80 of them, about 5 CPU-minutes each) held the cores for most of it, and the
   checkerboard, whose row signoff starts last, then ran its two waves of four parts on half the
-  machine. The fix runs all eight parts at once and adds ngspice's KLU solver, which ran a
-  calibration 16 % faster with the same codes.
+  machine. The fix runs all eight parts at once.
+- **KLU solver stopped macro_read.** ngspice's KLU solver ran a sense-path calibration 16 %
+  faster with the same codes, but in CI it stopped macro_read at ff_hot at 25.9 ns with a
+  timestep too small, where the default solver had run that corner through. The options keep
+  the default solver.
 - **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
   verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
   run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the

@@ -143,9 +143,9 @@ step of 100 ps (the benches now allow 200 ps), one ngspice thread: 846 time poin
 of transient analysis, so 14.8 s and about 140 time points a cycle, plus 55 s for the operating
 point. With trtol left at 7 the same run took 9.5 s a cycle, but a nominal calibration then
 ended at the wrong code (see the design failure notes). Device evaluation takes nearly 90 % of
-the analysis time; the sparse KLU solver, now in the options, cuts the matrix factor time of
-the macro to a third, and a sense-path calibration at tt ran 16 % faster with it (117 s to
-98 s) and found the same codes.
+the analysis time. ngspice's KLU solver cut the macro's matrix factor time to a third and ran a
+sense-path calibration at tt 16 % faster (117 s to 98 s) with the same codes, but it stopped
+macro_read at ff_hot with a timestep too small, so the benches keep the default solver.
 
 macro_read runs 54 cycles. Four 16-word checkerboard runs of 84 cycles took 31 minutes each
 with ten simulations sharing the eight cores, over the 25 minutes allowed for one run, so the
