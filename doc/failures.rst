@@ -108,7 +108,9 @@ Tools and flow
 - **CI over 100 minutes.** The CI run of the whole first cut took 6,286 s. The sense-amplifier
   samples (80 of them, about 5 CPU-minutes each) held the cores for most of it, and the
   checkerboard, whose row signoff starts last, then ran its two waves of four parts on half the
-  machine. The fix runs all eight parts at once.
+  machine. The fix runs all eight parts at once. The CI run of commit 73a6563 then took
+  4,546 s, the eight parts 19 to 20 minutes each; the 60 minutes aimed at are still missed,
+  because the 80 sense-amplifier samples alone hold the eight cores for about 50 minutes.
 - **KLU solver stopped macro_read.** ngspice's KLU solver ran a sense-path calibration 16 %
   faster with the same codes, but in CI it stopped macro_read at ff_hot at 25.9 ns with a
   timestep too small, where the default solver had run that corner through. The options keep

@@ -69,32 +69,36 @@ ladders and bias stay on during calibration even when SLEEP is high.
 ## Results
 
 All figures come from schematic simulations (every block as transistors, the calibrator in
-d_cosim), run on 2026-12-25. "Full run" is `signoff run signoff/ophel_macro.toml` started at
-13:01 and stopped once the five macro_read corners and 7 sa_trim samples at tt had finished;
-"CI run" is `bash .ci/run` on a clean clone, started at 13:56; the other figures come from
-`signoff sim signoff/ophel_macro.toml BENCH` at the corners named.
-No layout has been drawn or extracted yet, so no figure comes from an extracted layout.
+d_cosim). They were printed by the CI run of commit 73a6563 on 2026-12-25: `bash .ci/run` on a
+clean clone with an empty HOME, whose `signoff run signoff/ophel_macro.toml` ended SIGNOFF OPEN
+(9 of 17 rows passed, the rest listed in signoff/pending) after a CI wall time of 4,546 s. The
+run of commit 7036834 before it printed the same sense-amplifier figures. No layout has been
+drawn or extracted yet, so no figure comes from an extracted layout.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| read_access | 2.5 ns max | 2.05 ns (0.90 ns at ff_hot, 1.25 ns at tt) | ss_cold | full run, macro_read, five corners |
-| calibration_cycles | 40 max | 16 cycles | every corner | full run, macro_read |
-| function_corners | 100 % | 100 % of 72 bits a corner | every corner | full run, macro_read |
-| function_typical | 512 bits | 512 bits | tt | `signoff sim`, macro_checkerboard, tt, four parts of 16 words; the eight-part bench read its first four parts (256 bits) right before that run was stopped |
-| read_power | 500 uW max | 348 uW (calibrator not counted) | tt | full run, macro_read |
-| read_snm | 120 mV min | 243 mV | fs_hot | `signoff sim`, bitcell_snm, five corners |
-| trim_range | 30 mV min | 31.6 mV | ss_cold | `signoff sim`, sa_range, five corners |
-| trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | `signoff sim`, sa_range, five corners |
-| residual_offset | 4 mV max | 119.75 mV (sf_hot sample 8); 10 of 80 samples within 4 mV; unmet | five corners, 16 samples each | CI run of commit 7036834 |
-| resolve_time | 600 ps max | 1057 ps (window: an amplifier resolved 8 mV the wrong way); unmet | ss_cold, 2 samples | `signoff sim`, sa_trim, ss_cold |
-| untrimmed_offset_sigma (printed) | none | 29.0 mV at tt, 30.8 to 39.2 mV elsewhere (amplifier 0) | four corners | same CI run |
-| standby_leakage (stretch) | 0.5 uA max | 3.27 uA; unmet | ff_hot | full run, macro_read |
+| read_access | 2.5 ns max | 2.05 ns (0.90 ns at ff_hot, 1.25 ns at tt) | ss_cold | macro_read, five corners |
+| calibration_cycles | 40 max | 16 cycles | every corner | macro_read |
+| function_corners | 100 % | 100 % of 72 bits a corner | every corner | macro_read |
+| function_typical | 512 bits | 512 bits (64 in each of eight parts) | tt | macro_checkerboard |
+| read_power | 500 uW max | 348 uW (calibrator not counted) | tt | macro_read |
+| read_snm | 120 mV min | 243 mV | fs_hot | bitcell_snm, five corners |
+| trim_range | 30 mV min | 31.6 mV | ss_cold | sa_range, five corners |
+| trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | sa_range, five corners |
+| residual_offset | 4 mV max | 119.75 mV (sf_hot sample 8); worst a corner 59.75 (ss_cold) to 119.75 mV; median sample 7.25 (tt) to 16 mV (ff_hot); 10 of 80 samples within 4 mV; unmet | five corners, 16 samples each | sa_trim |
+| resolve_time | 600 ps max | 1086.7 ps (ss_cold sample 3; 660 ps at best); unmet | ss_cold, 16 samples | sa_trim |
+| untrimmed_offset_sigma (printed) | none | 28.7 mV at tt, up to 38.3 mV | five corners | sa_trim |
+| standby_leakage (stretch) | 0.5 uA max | 3.27 uA (0.64 uA at tt); unmet | ff_hot | macro_read |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The data-line split at SAE is 70 mV at sf_hot and 93 mV at ff_hot (macro_read, full run), inside
+The data-line split at SAE is 70 mV at sf_hot and 93 to 98 mV elsewhere (macro_read), inside
 the 30 to 120 mV window of the timing budget. The project's own bitcell mismatch rows (16
 samples a corner) give a smallest read SNM of 211 mV (fs_hot) and a smallest write margin of
-347 mV (ss_cold). Every row that is not met stands in signoff/pending with its reason.
+347 mV (ss_cold). sa_range prints an attenuation of 0.47 to 0.48 and a smallest drain margin of
+113 mV (ff_hot). In the same run the five macro_read corners ran side by side with the first
+sense-amplifier samples, and the eight checkerboard parts, started together once those samples
+were done, took 19 to 20 minutes each. Every row that is not met stands in signoff/pending with
+its reason.
 
 ## Using it
 
