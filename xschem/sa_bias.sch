@@ -87,7 +87,7 @@ C {lab_pin.sym} 700 550 3 0 {name=l13 sig_type=std_logic lab=ref_top}
 C {lab_pin.sym} 700 650 1 0 {name=l14 sig_type=std_logic lab=VBN}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=Mdiode0
 l=0.5u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1420 -50 3 0 {name=l17 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1440 0 2 0 {name=l18 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=Mdiode1
 l=0.5u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -140,9 +140,9 @@ C {lab_pin.sym} 2800 50 1 0 {name=l30 sig_type=std_logic lab=VSS}
 T {local complement of BIAS_EN} 90 -25 0 0 0.2 0.2 {}
 T {as Men_inv_p} 90 275 0 0 0.2 0.2 {}
 T {about 4 kohm in series with Rref, L 0.3 to cut its leakage in sleep at ff_hot} 790 -25 0 0 0.2 0.2 {}
-T {82 kohm, reference 7.6 uA at tt, 5.1 uA at ss_cold, 10.4 uA at ff_hot} 790 575 0 0 0.2 0.2 {}
-T {two tail units, so each sense-amplifier tail unit mirrors half the reference} 1490 -25 0 0 0.2 0.2 {}
+T {82 kohm, reference 9.4 uA at tt, 6.7 uA at ss_cold, 12.5 uA at ff_hot} 790 575 0 0 0.2 0.2 {}
+T {two 1u/0.5u units, so each sense-amplifier tail unit mirrors half the reference, VBN 0.34 to 0.45 V} 1490 -25 0 0 0.2 0.2 {}
 T {as Mdiode0} 1490 275 0 0 0.2 0.2 {}
 T {holds VBN at VSS in sleep, so every tail and keep-alive device is off} 2190 -25 0 0 0.2 0.2 {}
-T {97 fF against the tail-gate charge of four amplifiers, VBN settles within 16 ns of BIAS_EN at ss_cold} 2190 575 0 0 0.2 0.2 {}
+T {97 fF holds VBN against the switch kicks of four amplifiers} 2190 575 0 0 0.2 0.2 {}
 T {VBN route to four sense amplifiers, 50 um at 0.2 fF/um} 2890 -25 0 0 0.2 0.2 {}
