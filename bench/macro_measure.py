@@ -116,6 +116,22 @@ def split_at(time, sense_enable, positive, negative, start, stop, vdd):
     return abs(value_at(time, positive, fire) - value_at(time, negative, fire))
 
 
+def kickback_share(time, sense_enable, positive, negative, start, stop, vdd, window=0.3e-9):
+    """Largest loss of the data-line split within window after sense enable, over the split at it.
+
+    The cell only widens the split, so a loss comes from the sense amplifier kicking the lines.
+    """
+    fire = first_crossing(time, sense_enable, vdd / 2, True, start, stop)
+    if fire is None:
+        raise MeasureError(f"sense enable does not fire between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    split = value_at(time, positive, fire) - value_at(time, negative, fire)
+    if split == 0:
+        raise MeasureError(f"no split at sense enable {fire * 1e9:.3f} ns")
+    inside = (time >= fire) & (time <= fire + window)
+    signed = np.sign(split) * (positive[inside] - negative[inside])
+    return max(0.0, abs(split) - float(signed.min())) / abs(split)
+
+
 def load_storage(path):
     """Storage-node voltages, one 'name volts' line each after a comment line."""
     values = {}

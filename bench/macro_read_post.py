@@ -49,6 +49,13 @@ def figures(folder, vdd, vref):
             splits.append(measure.split_at(time, sense_enable, measure.column(table, f"dl{bit}"),
                                            measure.column(table, f"dlb{bit}"), edge(index), edge(index) + period / 2, vdd))
     result["sae_split_mv"] = min(splits) * 1e3
+    kicks = []
+    for index in reads:
+        for bit in range(sequence.WORD_BITS):
+            kicks.append(measure.kickback_share(time, sense_enable, measure.column(table, f"dl{bit}"),
+                                                measure.column(table, f"dlb{bit}"), edge(index),
+                                                edge(index) + period / 2, vdd))
+    result["sae_kickback_pct"] = 100.0 * max(kicks)
 
     # POWER AND STANDBY
     supplies = [(measure.column(table, "i_vdd"), vdd), (measure.column(table, "i_vref"), vref)]

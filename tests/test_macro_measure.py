@@ -85,6 +85,39 @@ class Tables(unittest.TestCase):
                 measure.load_storage(self.write("s.txt", text))
 
 
+class Kickback(unittest.TestCase):
+    time = np.arange(0, 3e-9, 1e-12)
+    sense = np.interp(time, [0, 1e-9, 1.03e-9, 3e-9], [0, 0, 1.2, 1.2])
+
+    def lines(self, dip):
+        # 60 mV at sense enable, dipping to 60 - dip mV 100 ps later and back by 200 ps
+        split = np.interp(self.time, [0, 0.5e-9, 1.015e-9, 1.115e-9, 1.215e-9, 3e-9],
+                          [0, 0.06, 0.06, 0.06 - dip, 0.06, 0.06])
+        return np.full_like(self.time, 1.2), 1.2 - split
+
+    def test_dip_is_a_share_of_the_split(self):
+        high, low = self.lines(0.015)
+        self.assertAlmostEqual(measure.kickback_share(self.time, self.sense, high, low, 0, 2e-9, 1.2), 0.25, delta=0.005)
+
+    def test_either_line_low_gives_the_same_share(self):
+        high, low = self.lines(0.03)
+        self.assertAlmostEqual(measure.kickback_share(self.time, self.sense, low, high, 0, 2e-9, 1.2), 0.5, delta=0.005)
+
+    def test_growing_split_is_no_kickback(self):
+        high, low = self.lines(-0.02)
+        self.assertEqual(measure.kickback_share(self.time, self.sense, high, low, 0, 2e-9, 1.2), 0.0)
+
+    def test_missing_sense_enable_fails(self):
+        high, low = self.lines(0.015)
+        with self.assertRaises(measure.MeasureError):
+            measure.kickback_share(self.time, np.zeros_like(self.time), high, low, 0, 2e-9, 1.2)
+
+    def test_no_split_fails(self):
+        flat = np.full_like(self.time, 1.2)
+        with self.assertRaises(measure.MeasureError):
+            measure.kickback_share(self.time, self.sense, flat, flat, 0, 2e-9, 1.2)
+
+
 class MacroRead(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.mkdtemp()
@@ -98,6 +131,7 @@ class MacroRead(unittest.TestCase):
         self.assertAlmostEqual(values["read_power_uw"], 160.0, delta=0.1)
         self.assertAlmostEqual(values["standby_ua"], 140.0, delta=0.1)
         self.assertAlmostEqual(values["sae_split_mv"], 60.0, delta=1.0)
+        self.assertEqual(values["sae_kickback_pct"], 0.0)
 
     def test_slowest_read_is_reported_in_either_order(self):
         reads = [index for index, cycle in enumerate(sequence.macro_read()) if cycle.expect is not None]
