@@ -240,8 +240,8 @@ C {lab_pin.sym} 1420 250 3 0 {name=l27 sig_type=std_logic lab=src_main}
 C {lab_pin.sym} 1440 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 300 0 0 {name=Mtail_main
 l=0.5u
-w=5u
-ng=5
+w=7u
+ng=7
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -264,8 +264,8 @@ C {lab_pin.sym} 20 550 3 0 {name=l35 sig_type=std_logic lab=src_aux}
 C {lab_pin.sym} 40 600 2 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 600 0 0 {name=Mtail_aux
 l=0.5u
-w=2u
-ng=2
+w=3u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -324,8 +324,8 @@ C {lab_pin.sym} 720 850 3 0 {name=l55 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 740 900 2 0 {name=l56 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 900 0 0 {name=Mtail_rep
 l=0.5u
-w=10u
-ng=10
+w=14u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -408,7 +408,7 @@ C {lab_pin.sym} 20 1450 3 0 {name=l83 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 40 1500 2 0 {name=l84 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=Miso_p
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -420,7 +420,7 @@ C {lab_pin.sym} 720 1450 3 0 {name=l87 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 740 1500 2 0 {name=l88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1500 0 0 {name=Miso_n
 l=0.13u
-w=0.5u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -540,42 +540,42 @@ C {lab_pin.sym} 2120 2050 3 0 {name=l127 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2140 2100 2 0 {name=l128 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=Cw_drain_p
 model=cparasitic
-C=0.5f
+C=3f
 spiceprefix=X
 }
 C {lab_pin.sym} 0 2450 3 0 {name=l129 sig_type=std_logic lab=drain_p}
 C {lab_pin.sym} 0 2550 1 0 {name=l130 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 2500 0 0 {name=Cw_drain_n
 model=cparasitic
-C=0.5f
+C=3f
 spiceprefix=X
 }
 C {lab_pin.sym} 700 2450 3 0 {name=l131 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 700 2550 1 0 {name=l132 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cw_lat_p
 model=cparasitic
-C=0.4f
+C=2f
 spiceprefix=X
 }
 C {lab_pin.sym} 1400 2450 3 0 {name=l133 sig_type=std_logic lab=lat_p}
 C {lab_pin.sym} 1400 2550 1 0 {name=l134 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 2100 2500 0 0 {name=Cw_lat_n
 model=cparasitic
-C=0.4f
+C=2f
 spiceprefix=X
 }
 C {lab_pin.sym} 2100 2450 3 0 {name=l135 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 2100 2550 1 0 {name=l136 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=Cw_rep
 model=cparasitic
-C=0.3f
+C=1.5f
 spiceprefix=X
 }
 C {lab_pin.sym} 0 2750 3 0 {name=l137 sig_type=std_logic lab=rep}
 C {lab_pin.sym} 0 2850 1 0 {name=l138 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 700 2800 0 0 {name=Cw_fire
 model=cparasitic
-C=0.6f
+C=2f
 spiceprefix=X
 }
 C {lab_pin.sym} 700 2750 3 0 {name=l139 sig_type=std_logic lab=fire}
@@ -587,23 +587,23 @@ T {as Mmain_p} 2190 -25 0 0 0.2 0.2 {}
 T {half width at half current, so A = sqrt((Ic/I0)(beta34/beta12)) = 0.5} 90 275 0 0 0.2 0.2 {}
 T {as Maux_p} 790 275 0 0 0.2 0.2 {}
 T {series switch, the tail gate stays on VBN so SAE takes no charge from it} 1490 275 0 0 0.2 0.2 {}
-T {five 1u/0.5u units, mirrors the sa_bias diode units} 2190 275 0 0 0.2 0.2 {}
+T {seven 1u/0.5u units, mirror the sa_bias diode units, about 33 uA at tt with Mkeep_main} 2190 275 0 0 0.2 0.2 {}
 T {as Mswitch_main, half width} 90 575 0 0 0.2 0.2 {}
-T {two units, with Mkeep_aux three against six, so Ic/I0 = 1/2} 790 575 0 0 0.2 0.2 {}
+T {three units, with Mkeep_aux four against eight, so Ic/I0 = 1/2} 790 575 0 0 0.2 0.2 {}
 T {always-on unit holds src_main near its bias between decisions, so integration starts at SAE} 1490 575 0 0 0.2 0.2 {}
 T {as Mkeep_main} 2190 575 0 0 0.2 0.2 {}
 T {replica reset} 90 875 0 0 0.2 0.2 {}
 T {as Mswitch_main} 790 875 0 0 0.2 0.2 {}
-T {ten units into the small rep node, fire comes when the drains have fallen 0.15 to 0.25 V at every corner} 1490 875 0 0 0.2 0.2 {}
+T {14 units into the small rep node, fire comes when the drains have fallen 0.15 to 0.22 V at every corner} 1490 875 0 0 0.2 0.2 {}
 T {minimum load on rep} 2190 875 0 0 0.2 0.2 {}
 T {as Msharp1_p} 90 1175 0 0 0.2 0.2 {}
 T {sharpens the slow rep ramp, so isolation and latch tail switch together} 790 1175 0 0 0.2 0.2 {}
 T {as Msharp2_p} 1490 1175 0 0 0.2 0.2 {}
 T {drives the latch tail and both isolation gates, about 6 fF} 2190 1175 0 0 0.2 0.2 {}
 T {as Mfire_p} 90 1475 0 0 0.2 0.2 {}
-T {lat_p follows drain_p until fire, then the drains fall on alone} 790 1475 0 0 0.2 0.2 {}
+T {lat_p follows drain_p until fire, 1 um so lat_p keeps up with the drain at ss_cold} 790 1475 0 0 0.2 0.2 {}
 T {as Miso_p} 1490 1475 0 0 0.2 0.2 {}
-T {latch tail, sized with the cross pair for 570 ps at ss_cold} 2190 1475 0 0 0.2 0.2 {}
+T {latch tail, sized with the cross pair for 590 ps at ss_cold with the wire loads below} 2190 1475 0 0 0.2 0.2 {}
 T {0.75 um2, 6.4 mV pair sigma at the drains, divided by the preamplifier gain} 90 1775 0 0 0.2 0.2 {}
 T {as Mcross_n_p} 790 1775 0 0 0.2 0.2 {}
 T {restores the winner, holds the latch common mode up at ss_cold} 1490 1775 0 0 0.2 0.2 {}
@@ -612,9 +612,9 @@ T {OUT = not lat_p, low in reset, drives dout_latch and wire} 90 2075 0 0 0.2 0.
 T {as Mout_p} 790 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 1490 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 2190 2075 0 0 0.2 0.2 {}
-T {drain_p, 2.5 um of Metal1 at 0.2 fF/um} 90 2475 0 0 0.2 0.2 {}
+T {drain_p, 15 um of Metal1 and Metal2 across the pairs, resets, isolation and latch} 90 2475 0 0 0.2 0.2 {}
 T {as Cw_drain_p} 790 2475 0 0 0.2 0.2 {}
-T {lat_p, 2 um} 1490 2475 0 0 0.2 0.2 {}
+T {lat_p, 10 um} 1490 2475 0 0 0.2 0.2 {}
 T {as Cw_lat_p} 2190 2475 0 0 0.2 0.2 {}
-T {rep, 1.5 um} 90 2775 0 0 0.2 0.2 {}
-T {fire to three gates, 3 um} 790 2775 0 0 0.2 0.2 {}
+T {rep, 7 um} 90 2775 0 0 0.2 0.2 {}
+T {fire to three gates, 10 um} 790 2775 0 0 0.2 0.2 {}
