@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the requirements and the
 plan. They worked concrete cases through it by hand and reported the faults they could show. A
-second reading of the plan added five more cases (R1 to R5). The table keeps each case, its
-severity, what the design does about it and the test or run that covers it.
+second reading of the plan added five more cases (R1 to R5). The first cut of the whole macro was
+then read at its netlists and at the waveforms of its CI run, and the revised sense-amplifier plan
+was reviewed once more by a reviewer who had only the requirements and the plan (cases 13 to 22).
+The table keeps each case, its severity, what the design does about it and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -96,7 +99,75 @@ severity, what the design does about it and the test or run that covers it.
        model's block runs.
      - serious
      - Both circuit faults aim at sa_range; no fault reruns sa_trim or a macro bench.
-     - not built yet: the faults come with the model and the layout (listed in signoff/pending)
+     - fault_trim_reversed reruns sa_range only; fault_aux_tail_ratio comes with the model
+       (listed in signoff/pending)
+   * - 13
+     - The first-cut preamplifier drops 0.13 V on 13 kohm loads, with a gain of about 0.7 when the
+       latch decides, so the latch's offset reaches the input undivided: untrimmed sigma 28.7 to
+       38.3 mV, residual up to 119.75 mV.
+     - serious
+     - The preamplifier integrates on its drains, and a latch isolated from the drains decides
+       once they have fallen 0.15 to 0.22 V (gain 1.4 to 2.5 in hand runs).
+     - sa_range prints ``preamp_gain`` at every corner; sa_trim prints ``untrimmed_offset_mv``
+       (the untrimmed_offset_sigma row) and ``residual_offset_mv``
+   * - 14
+     - The integrating gain is (gm/Id)(dVcm)(I0/(I0 + Ic)), and a latch enabled by a PMOS
+       threshold fires 0.45 to 0.5 V down at fs_hot, after the main pair has left saturation.
+     - serious
+     - A replica of the tail current on a small node fires the latch at a fall set by the current
+       and capacitance ratio and half of VDD, not by a threshold.
+     - sa_range prints ``main_margin_mv`` and ``aux_margin_mv`` at the decision at codes 0, 15
+       and 31, at five corners and in ``make crossings``
+   * - 15
+     - Calibration held the inputs at VDD while a read floats them, and a floating gate returns
+       part of its threshold error as channel charge, so about 40 % of the main-pair offset stays
+       uncancelled in a read.
+     - serious
+     - During CAL, clock_gen releases precharge and equalize as in a read. Wordlines stay blocked
+       and one column stays selected.
+     - sa_trim drives its inputs as the macro does, precharged, released and one lowered by a
+       cell current, in the calibration and the trip runs; residual_offset
+   * - 16
+     - Amplifiers well inside the range still missed, their trip point moving 5.1 mV rms between
+       VDD and the read common mode.
+     - serious
+     - Cases 13 and 15.
+     - sa_trim measures the residual at the precharge level and with both lines 60 mV lower
+   * - 17
+     - Tails switched at their gates take their gate charge from the shared VBN at every SAE, so
+       VBN sags and the tail current falls at ss_cold.
+     - serious
+     - Series switches under the tail sources, whose gates stay on VBN.
+     - sa_range prints ``tail_current_pct`` 100 ps after SAE with four amplifiers on one
+       sa_bias; resolve_time
+   * - 18
+     - SLEEP high at reset release left the tails and ladders off during the search.
+     - serious
+     - Already in the first cut (case R1).
+     - macro_read releases reset with SLEEP high
+   * - 19
+     - fault_aux_tail_ratio moved no figure of the model, and halving the tail gives A times
+       about 0.7.
+     - serious
+     - The model bench prints ``model.trim_range_mv`` from trip points at codes 0 and 31.
+     - not built yet: comes with the model (listed in signoff/pending)
+   * - 20
+     - An integrating stage has no DC transfer, so a trim step from DC measures nothing.
+     - minor
+     - ``trim_step_mv`` comes from transient trip points at codes 15 and 16.
+     - sa_range; trim_step row
+   * - 21
+     - sa_trim cost about 4.5 CPU minutes a sample, so its 80 samples held the eight cores for
+       most of CI.
+     - serious
+     - Fewer and shorter trip runs, several searches a run.
+     - the README's cost table and the wall time that ``.ci/run`` prints
+   * - 22
+     - macro_read at ss, 1.08 V, 85 C stopped with a timestep too small during calibration, and
+       the data lines swing and kick at SAE.
+     - serious
+     - The crossings run before the corners count as closed.
+     - ``make crossings`` and doc/crossings.rst; macro_read prints ``sae_kickback_pct``
    * - R1
      - Reset released with SLEEP high: the ladders and bias are off, DOUT holds its old value and
        the search stores codes 0 or 31, yet READY rises.

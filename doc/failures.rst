@@ -79,6 +79,51 @@ Sense path
   whose trip point at the found code lay beyond the +-64 mV window, so they printed no figure. The windows are now +-128 mV at the found
   code and +-160 mV at the reset code, with one more bisection step.
 
+Sense amplifier, second design
+------------------------------
+
+The figures in this section come from decks run by hand on the schematic, one amplifier with its
+inputs held through about 590 ohm of kit rppd onto 25 fF, VBN from sa_bias and the trim ladder
+at code 16, unless a note names a bench.
+
+- **First-cut gain under one at the decision.** The first cut loaded both pairs with 13 kohm
+  rppd resistors. At tt the outputs dropped 0.13 V, the DC gain was 1.19 and the gain when the
+  latch decided about 0.7, so the latch's own offset reached the input undivided. Over the 80
+  sa_trim samples of the CI run of commit 73a6563 the untrimmed sigma was 28.7 to 38.3 mV
+  against the 7 mV budget, wider than the 31.6 mV trim range, and the residual reached
+  119.75 mV (10 of 80 samples within 4 mV). A resistive load cannot mend this, because at a
+  0.3 V drop its gain is at most (gm/Id)(0.3 V)(I0/(I0 + Ic)), about 3.6, and a load that
+  settles within 100 ps on 10 fF needs more current than the drop allows. The preamplifier now
+  integrates on its drains. This was the first recorded attempt on residual_offset and
+  resolve_time.
+- **Slow start from a floating common source.** With the tails switched off by series switches,
+  src_main floated up to 1.15 V at tt and the drains only began to fall 170 ps after SAE. One
+  always-on unit on each common source (Mkeep_main, Mkeep_aux) holds src_main near 0.83 V, and
+  integration starts at SAE.
+- **StrongARM latch stalled behind the integrator.** A StrongARM latch with its NMOS inputs on
+  the drains and its tail fired by the replica pulled both drains down by 0.3 V within 100 ps
+  when it fired (the input devices' gate-source charge), which put the main pair in triode and
+  left the latch inputs near 0.65 V. It resolved 5 mV in 640 to 720 ps at tt. Charge-return
+  devices clocked by fire added drain capacitance and did not cancel the kick, because fire
+  rises before the latch tail falls. Not used.
+- **Double-tail latch decided late.** A double-tail second stage with NMOS hold devices on the
+  drains fires when the drains approach the hold devices' threshold. That fall follows VDD and
+  Vtn, not the main pair's saturation, so it was 0.14 V at ss_cold (gain about 0.7) and 0.48 V at
+  fs_hot, with the main pair in triode. With its PMOS tail timed by the replica, hold devices
+  strong enough to pass the drains' differential kept the latch nodes near 0.45 V at ss_cold and
+  the decision took 740 to 880 ps for 6 mV. With weak hold devices the latch decided on its own
+  imbalance, the wrong way in a nominal run. Not used.
+- **Slow fire edge at ss_cold.** The kept design isolates the latch from the drains with PMOS
+  switches when fire rises. With one inverter after the replica node, fire took 200 ps to rise at
+  ss_cold, the isolation switches and the latch tail were on together, and the latch pulled the
+  drains down with it to 0.5 V, where it regenerated slowly (680 ps for 6 mV). Three inverters
+  now sharpen the edge.
+- **Isolated latch, kept.** At +8 mV (plus 1.2 mV from code 16) fire comes when the drains have
+  fallen 0.14 to 0.22 V, the drains' differential is then 13 to 24 mV (gain 1.5 to 2.6) and OUT
+  reaches 90 % of VDD 227 ps (ff_hot) to 573 ps (ss_cold) after SAE. The margin to the 600 ps
+  row at ss_cold is small. Larger latch devices, a faster replica and a stronger output stage
+  each moved it by less than 20 ps.
+
 Calibration loop
 ----------------
 
