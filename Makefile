@@ -11,7 +11,7 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup netlist cosim generate check-generated test unit-test short-runs checkerboard signoff clean
+.PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff clean
 
 all: setup netlist cosim check-generated
 
@@ -45,6 +45,11 @@ $(COSIM): $(RTL)
 	cd build/cosim && ngspice vlnggen -- --top-module calibrator_cosim \
 	  calibrator_cosim.v ../../rtl/trim_calibrator.sv >vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "$@ not built"; exit 1; }
+
+# LAYOUT
+layout:
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py build/gds/sense_amp.gds
 
 # GENERATED FILES
 generate:
