@@ -56,13 +56,22 @@ ROWS = [
     ('nmos', ['dummy', 'Mmain_p/0', 'Mmain_n/0', 'Mmain_n/1', 'Mmain_p/1', 'dummy',
               'Maux_p', 'Maux_n']),
     ('ptap', []),
-    ('nmos', ['Mswitch_main', 'Mswitch_aux', 'Mswitch_rep', 'Msharp1_n', 'Msharp2_n', 'Mfire_n',
-              'Mlat_tail', 'Mcross_n_p', 'Mcross_n_n', 'Mout_n', 'Mout_b_n']),
+    ('nmos', ['Mswitch_rep', 'Msharp1_n', 'Msharp2_n', 'Mfire_n', 'Mcross_n_p', 'Mlat_tail',
+              'Mcross_n_n', 'Mout_n', 'Mout_b_n', 'Mswitch_main', 'Mswitch_aux']),
     ('ptap', []),
-    ('pmos', ['Mreset_rep', 'Msharp1_p', 'Msharp2_p', 'Mfire_p', 'Mreset_p', 'Miso_p',
-              'Miso_n', 'Mreset_n', 'Mcross_p_p', 'Mcross_p_n', 'Mout_p', 'Mout_b_p']),
+    ('pmos', ['Mreset_rep', 'Msharp1_p', 'Msharp2_p', 'Mfire_p', 'Mcross_p_p', 'Mcross_p_n',
+              'Miso_p', 'Miso_n', 'Mreset_p', 'Mreset_n', 'Mout_p', 'Mout_b_p']),
     ('ntap', []),
 ]
+
+# Tracks in a channel and spines from the devices outward follow this order. The two sides of
+# every differential net sit next to each other between two supply tracks and get tracks of equal
+# length, so their wiring loads match. The latch and drain nets come first, which keeps them short.
+NET_ORDER = ['drain_p', 'drain_n', 'VSS', 'lat_p', 'lat_n', 'VDD', 'fire', 'rep', 'sharp1', 'sharp2',
+             'OUT', 'OUT_B', 'SAE', 'src_main', 'src_aux', 'tail_main', 'tail_aux', 'tail_rep',
+             'lat_tail', 'VBN', 'INP', 'INN', 'TRIMP', 'TRIMN']
+PAIRS = [('drain_p', 'drain_n'), ('lat_p', 'lat_n'), ('INP', 'INN'), ('TRIMP', 'TRIMN'),
+         ('OUT', 'OUT_B')]
 
 PORTS = ['INP', 'INN', 'TRIMP', 'TRIMN', 'VBN', 'SAE', 'OUT', 'OUT_B', 'VDD', 'VSS']
 PROBED = ['drain_p', 'drain_n', 'lat_p', 'lat_n', 'fire', 'rep', 'src_main', 'src_aux']
@@ -70,9 +79,9 @@ TIE_NET = {'ptap': 'VSS', 'ntap': 'VDD'}
 
 # RULE-DERIVED PITCHES (um)
 DEVICE_GAP = 1.0
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 TRACK_WIDTH = 0.3       # not above 0.39, so Metal2 needs no wide-line spacing
-SPINE_PITCH = 0.7
+SPINE_PITCH = 1.0
 SPINE_WIDTH = 0.29      # not above 0.3, so Metal1 needs no wide-line spacing
 STUB_WIDTH = 0.16
 VIA = 0.19
@@ -163,14 +172,28 @@ class Builder:
         return sd, gates, cell.dbbox().right
 
     # CHANNELS
-    def channel(self, stubs, base):
+    @staticmethod
+    def track_order(nets, supply):
+        order = []
+        for net in sorted(set(nets), key=NET_ORDER.index):
+            pair = next((pair for pair in PAIRS if net in pair), None)
+            if pair and net == pair[0]:
+                order.append((supply, pair))
+            order.append((net, None))
+            if pair and net == pair[1]:
+                order.append((supply, pair))
+        return order
+
+    def channel(self, stubs, base, supply):
         """One Metal2 track a net, stacked up from base; Metal1 stubs reach up or down to it."""
-        nets = list(dict.fromkeys(net for net, _, _ in stubs))
-        for index, net in enumerate(nets):
+        nets = self.track_order([net for net, _, _ in stubs], supply)
+        for index, (net, shielded) in enumerate(nets):
             ty = base + TRACK_PITCH / 2 + index * TRACK_PITCH
             xs = []
+            if shielded:
+                xs = [sx for stub_net, sx, _ in stubs if stub_net in shielded]
             for stub_net, sx, sy in stubs:
-                if stub_net == net:
+                if stub_net == net and not shielded:
                     self.box('Metal1', sx - STUB_WIDTH / 2, sy, sx + STUB_WIDTH / 2, ty)
                     self.via(sx, ty)
                     xs.append(sx)
@@ -184,7 +207,7 @@ class Builder:
             strips = len(self.boxes(cell, 'Metal1'))
             sd += [source, drain][:strips]
             gates.append(gate)
-        return list(dict.fromkeys(sd)), list(dict.fromkeys(gates))
+        return sd, gates
 
     # ROWS AND TIES
     def build(self):
@@ -197,8 +220,9 @@ class Builder:
                 ties.append((kind, y))
                 y += TIE_HEIGHT + 0.8
                 continue
+            supply = TIE_NET['ptap' if kind == 'nmos' else 'ntap']
             sd_nets, _ = self.channel_nets(entries)
-            device_y = y + len(sd_nets) * TRACK_PITCH + 0.5
+            device_y = y + len(self.track_order(sd_nets, supply)) * TRACK_PITCH + 0.5
             x = 0.0
             sd_stubs, gate_stubs, height = [], [], 0.0
             for entry in entries:
@@ -208,9 +232,9 @@ class Builder:
                 height = max(height, self.device(entry)[1])
                 x += width + DEVICE_GAP
             right = max(right, x - DEVICE_GAP)
-            self.channel(sd_stubs, y)
+            self.channel(sd_stubs, y, supply)
             gate_base = device_y + height + GATE_PAD_RISE + 0.55
-            y = gate_base + self.channel(gate_stubs, gate_base) + 0.5
+            y = gate_base + self.channel(gate_stubs, gate_base, supply) + 0.5
             if kind == 'pmos':
                 well = device_y - 0.6
 
@@ -236,10 +260,20 @@ class Builder:
         count = {}
         for net, _, _ in self.tracks:
             count[net] = count.get(net, 0) + 1
-        spined = [net for net in dict.fromkeys(net for net, _, _ in self.tracks) if count[net] > 1]
+        spined = sorted((net for net in count if count[net] > 1), key=NET_ORDER.index)
         self.spine_x = {net: -1.2 - index * SPINE_PITCH for index, net in enumerate(spined)}
+        ends = {}
         for net, ty, xs in self.tracks:
-            left, rightmost = min(xs), max(xs)
+            ends[net, ty] = max(xs)
+        for first, second in PAIRS:
+            for net, ty, xs in self.tracks:
+                if net in (first, second):
+                    partner = second if net == first else first
+                    for other, other_y, other_xs in self.tracks:
+                        if other == partner and abs(other_y - ty) <= TRACK_PITCH + 1e-6:
+                            ends[net, ty] = max(ends[net, ty], max(other_xs))
+        for net, ty, xs in self.tracks:
+            left, rightmost = min(xs), ends[net, ty]
             if net in self.spine_x:
                 left = self.spine_x[net]
                 self.via(left, ty)
