@@ -140,3 +140,25 @@ Tools and flow
   not the kit's standard cells, so the sense-path decks include the kit's cell netlist
   themselves.
 
+
+Layout
+------
+
+These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
+
+- **Via1 off the 5 nm grid.** The via centres along the tie strips came from a division and
+  landed on 1 nm steps, and the kit's deck flagged 160 vias. The script now snaps every via and
+  contact centre to the 5 nm grid.
+- **Wire loads in the LVS schematic.** signoff refuses the schematic's ``cparasitic`` wire loads
+  (``XCw_*``) in LVS as ideal elements. While the layout was drawn, LVS ran against a build copy
+  of the netlist without them and matched 32 devices and 10 ports. The schematic still holds six
+  of them, so the LVS item stays open until they are taken out of the drawn block's schematic.
+- **Wiring load moved the decision.** The first routing ran every net on Metal2 tracks to Metal1
+  spines left of the rows, in no particular order. Extraction gave 20 to 44 fF a node and strong
+  imbalance (lat_n to OUT 10 fF against 0.14 fF for lat_p to OUT_B, drain_n 22.7 fF against
+  drain_p 19.4 fF), and +8 mV and -8 mV resolved the same way. The two sides of each
+  differential net now lie on adjacent tracks of equal length between supply tracks, with their
+  spines next to the rows, which brings the pairs within 2 % of each other. Every node still
+  carries 18 to 30 fF against the 0.3 to 0.6 fF estimated in the schematic, so -8 mV still
+  resolves the wrong way and +8 mV takes 1.20 ns at tt. A compact placement with local wiring
+  of the latch, replica and drain nets is needed.
