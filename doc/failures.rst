@@ -158,7 +158,7 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
   imbalance (lat_n to OUT 10 fF against 0.14 fF for lat_p to OUT_B, drain_n 22.7 fF against
   drain_p 19.4 fF), and +8 mV and -8 mV resolved the same way. The two sides of each
   differential net now lie on adjacent tracks of equal length between supply tracks, with their
-  spines next to the rows, which brings the pairs within 2 % of each other. Every node still
+  spines next to the rows, which brings the pairs within about 2 % of each other. Every node still
   carries 18 to 30 fF against the 0.3 to 0.6 fF estimated in the schematic, so -8 mV still
   resolves the wrong way and +8 mV takes 1.20 ns at tt. A compact placement with local wiring
   of the latch, replica and drain nets is needed.
