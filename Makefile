@@ -47,9 +47,14 @@ $(COSIM): $(RTL)
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "$@ not built"; exit 1; }
 
 # LAYOUT
-layout:
+layout: build/netlist/sense_amp_drawn.spice
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py build/gds/sense_amp.gds
+
+# The drawn block carries its own wiring, so LVS compares it with the schematic less its
+# estimated wire loads (cparasitic instances).
+build/netlist/sense_amp_drawn.spice: build/netlist/sense_amp.spice
+	grep -v ' cparasitic ' $< >$@
 
 # GENERATED FILES
 generate:

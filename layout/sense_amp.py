@@ -15,9 +15,9 @@ DEVICES = {
     'Mmain_n':      ('nmos', 5.0, 0.5, 2, 'drain_n', 'INN', 'src_main'),
     'Maux_p':       ('nmos', 2.5, 0.5, 1, 'drain_p', 'TRIMP', 'src_aux'),
     'Maux_n':       ('nmos', 2.5, 0.5, 1, 'drain_n', 'TRIMN', 'src_aux'),
-    'Mtail_main':   ('nmos', 5.0, 0.5, 5, 'tail_main', 'VBN', 'VSS'),
-    'Mtail_aux':    ('nmos', 2.0, 0.5, 2, 'tail_aux', 'VBN', 'VSS'),
-    'Mtail_rep':    ('nmos', 10.0, 0.5, 10, 'tail_rep', 'VBN', 'VSS'),
+    'Mtail_main':   ('nmos', 7.0, 0.5, 7, 'tail_main', 'VBN', 'VSS'),
+    'Mtail_aux':    ('nmos', 3.0, 0.5, 3, 'tail_aux', 'VBN', 'VSS'),
+    'Mtail_rep':    ('nmos', 14.0, 0.5, 14, 'tail_rep', 'VBN', 'VSS'),
     'Mkeep_main':   ('nmos', 1.0, 0.5, 1, 'src_main', 'VBN', 'VSS'),
     'Mkeep_aux':    ('nmos', 1.0, 0.5, 1, 'src_aux', 'VBN', 'VSS'),
     'Mswitch_main': ('nmos', 2.0, 0.13, 2, 'src_main', 'SAE', 'tail_main'),
@@ -32,8 +32,8 @@ DEVICES = {
     'Msharp2_n':    ('nmos', 0.5, 0.13, 1, 'sharp2', 'sharp1', 'VSS'),
     'Mfire_p':      ('pmos', 3.0, 0.13, 1, 'fire', 'sharp2', 'VDD'),
     'Mfire_n':      ('nmos', 1.5, 0.13, 1, 'fire', 'sharp2', 'VSS'),
-    'Miso_p':       ('pmos', 0.5, 0.13, 1, 'lat_p', 'fire', 'drain_p'),
-    'Miso_n':       ('pmos', 0.5, 0.13, 1, 'lat_n', 'fire', 'drain_n'),
+    'Miso_p':       ('pmos', 1.0, 0.13, 1, 'lat_p', 'fire', 'drain_p'),
+    'Miso_n':       ('pmos', 1.0, 0.13, 1, 'lat_n', 'fire', 'drain_n'),
     'Mlat_tail':    ('nmos', 3.0, 0.13, 1, 'lat_tail', 'fire', 'VSS'),
     'Mcross_n_p':   ('nmos', 3.0, 0.25, 1, 'lat_p', 'lat_n', 'lat_tail'),
     'Mcross_n_n':   ('nmos', 3.0, 0.25, 1, 'lat_n', 'lat_p', 'lat_tail'),
@@ -46,57 +46,42 @@ DEVICES = {
     'dummy':        ('nmos', 2.5, 0.5, 1, 'VSS', 'VSS', 'VSS'),
 }
 
-# FLOOR PLAN
-# Rows from the bottom up. NAME/K places finger K of a device as a device of its own, which
-# makes the common centroid of the main pair (A B B A between dummies).
-ROWS = [
-    ('ptap', []),
-    ('nmos', ['Mtail_main', 'Mkeep_main', 'Mtail_aux', 'Mkeep_aux', 'Mtail_rep']),
-    ('ptap', []),
-    ('nmos', ['dummy', 'Mmain_p/0', 'Mmain_n/0', 'Mmain_n/1', 'Mmain_p/1', 'dummy',
-              'Maux_p', 'Maux_n']),
-    ('ptap', []),
-    ('nmos', ['Mswitch_rep', 'Msharp1_n', 'Msharp2_n', 'Mfire_n', 'Mcross_n_p', 'Mlat_tail',
-              'Mcross_n_n', 'Mout_n', 'Mout_b_n', 'Mswitch_main', 'Mswitch_aux']),
-    ('ptap', []),
-    ('pmos', ['Mreset_rep', 'Msharp1_p', 'Msharp2_p', 'Mfire_p', 'Mcross_p_p', 'Mcross_p_n',
-              'Miso_p', 'Miso_n', 'Mreset_p', 'Mreset_n', 'Mout_p', 'Mout_b_p']),
-    ('ntap', []),
-]
-
-# Tracks in a channel and spines from the devices outward follow this order. The two sides of
-# every differential net sit next to each other between two supply tracks and get tracks of equal
-# length, so their wiring loads match. The latch and drain nets come first, which keeps them short.
-NET_ORDER = ['drain_p', 'drain_n', 'VSS', 'lat_p', 'lat_n', 'VDD', 'fire', 'rep', 'sharp1', 'sharp2',
-             'OUT', 'OUT_B', 'SAE', 'src_main', 'src_aux', 'tail_main', 'tail_aux', 'tail_rep',
-             'lat_tail', 'VBN', 'INP', 'INN', 'TRIMP', 'TRIMN']
-PAIRS = [('drain_p', 'drain_n'), ('lat_p', 'lat_n'), ('INP', 'INN'), ('TRIMP', 'TRIMN'),
-         ('OUT', 'OUT_B')]
-
 PORTS = ['INP', 'INN', 'TRIMP', 'TRIMN', 'VBN', 'SAE', 'OUT', 'OUT_B', 'VDD', 'VSS']
-PROBED = ['drain_p', 'drain_n', 'lat_p', 'lat_n', 'fire', 'rep', 'src_main', 'src_aux']
-TIE_NET = {'ptap': 'VSS', 'ntap': 'VDD'}
 
-# RULE-DERIVED PITCHES (um)
-DEVICE_GAP = 1.0
-TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.3       # not above 0.39, so Metal2 needs no wide-line spacing
-SPINE_PITCH = 1.0
-SPINE_WIDTH = 0.29      # not above 0.3, so Metal1 needs no wide-line spacing
-STUB_WIDTH = 0.16
+# FLOOR PLAN (um)
+# Rows from the bottom up: tie strip, tails and switches (row 1), input pairs (row 2), drain
+# tracks, PMOS row (row 3), gate gap, NMOS latch row (row 4), latch gate tracks, tie strip and the
+# replica tail (row 5). The dn strip of the input pair sits at x = 0 and the latch is centred on it.
+ROW1_Y = -2.4
+ROW2_Y = 0.0
+P_TOP = 7.0             # top of every PMOS active in row 3
+GAP = 1.2               # row 3 to row 4, holds the shared gate poly and two Metal2 tracks
+N_BOTTOM = P_TOP + GAP
+N_TOP = N_BOTTOM + 3.0
+LEFT = -9.9
+RIGHT = 10.1
+
+# column gates of rows 3 and 4, left to right
+COLUMN_X0 = {'rep': -8.53, 'sharp1': -7.42, 'sharp2': -6.31, 'fire': -5.20, 'out': -4.09,
+             'reset': -2.98, 'iso': -1.87}
+
+# RULE VALUES (um)
+GRID = 0.005
+CONT = 0.16
+CONT_PAD = 0.26
+POLY_PAD = 0.3
 VIA = 0.19
 VIA_PAD = 0.29
-CONT = 0.16
-POLY_PAD = 0.3
-CONT_PAD = 0.26
-GATE_PAD_RISE = 0.45    # gate contact centre above the active
-TIE_HEIGHT = 1.0
-TIE_VIA_STEP = 2.0
-GRID = 0.005
+M2_WIDTH = 0.2
+M1_WIDTH = 0.2
+STRIP = 0.16
+PAD_RISE = 0.45         # gate contact centre beyond the active
+PAD_SHIFT = 0.2         # gate contact off a 0.13 um gate, clear of the drain strip beside it
 
 LAYERS = {
     'Activ': (1, 0), 'GatPoly': (5, 0), 'Cont': (6, 0), 'Metal1': (8, 0), 'Via1': (19, 0),
-    'Metal2': (10, 0), 'NWell': (31, 0), 'Metal2.pin': (10, 2), 'Metal2.text': (10, 25),
+    'Metal2': (10, 0), 'NWell': (31, 0), 'pSD': (14, 0),
+    'Metal1.pin': (8, 2), 'Metal1.text': (8, 25), 'Metal2.pin': (10, 2), 'Metal2.text': (10, 25),
 }
 
 
@@ -108,6 +93,16 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+class Device:
+
+    def __init__(self, x0, y0, w, l, ng):
+        pitch = 0.38 + l
+        self.strips = [snap(x0 + 0.15 + k * pitch) for k in range(ng + 1)]
+        self.gates = [snap(x0 + 0.34 + l / 2 + k * pitch) for k in range(ng)]
+        self.bottom, self.top = y0, y0 + w / ng
+        self.l = l
+
+
 class Builder:
 
     def __init__(self):
@@ -116,20 +111,72 @@ class Builder:
         self.top = self.layout.create_cell('sense_amp')
         self.layer = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.cells = {}
-        self.tracks = []        # (net, y, x positions of its vias)
+        self.devices = {}
 
+    # SHAPES
     def box(self, layer, x1, y1, x2, y2):
         self.top.shapes(self.layer[layer]).insert(
-            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def square(self, layer, x, y, size):
-        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def wire(self, layer, x1, y1, x2, y2, width):
+        """Horizontal or vertical line between two centres."""
+        half = width / 2
+        if abs(y1 - y2) < 1e-6:
+            self.box(layer, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+        else:
+            self.box(layer, x1 - half, min(y1, y2), x1 + half, max(y1, y2))
+
+    def m1(self, x1, y1, x2, y2, width=M1_WIDTH):
+        self.wire('Metal1', x1, y1, x2, y2, width)
+
+    def m2(self, x1, y1, x2, y2, width=M2_WIDTH):
+        if abs(y1 - y2) < 1e-6:
+            self.box('Metal2', min(x1, x2) - VIA_PAD / 2, y1 - width / 2,
+                     max(x1, x2) + VIA_PAD / 2, y1 + width / 2)
+        else:
+            self.box('Metal2', x1 - width / 2, min(y1, y2) - VIA_PAD / 2,
+                     x1 + width / 2, max(y1, y2) + VIA_PAD / 2)
 
     def via(self, x, y):
         self.square('Via1', x, y, VIA)
         self.square('Metal1', x, y, VIA_PAD)
+        self.square('Metal2', x, y, VIA_PAD)
 
+    def strip(self, x, y1, y2):
+        """Source or drain strip carried on beyond its active."""
+        self.box('Metal1', x - STRIP / 2, min(y1, y2), x + STRIP / 2, max(y1, y2))
+
+    def gate_contact(self, x, y, gate_x, gate_l, gate_y, via=False, grow=None):
+        """Poly from a gate end at gate_y to a contact at (x, y).
+
+        grow widens the Metal1 pad (left, down, right, up) where it would stay under the
+        0.09 um2 minimum area.
+        """
+        self.box('GatPoly', gate_x - gate_l / 2, gate_y, gate_x + gate_l / 2, y)
+        pad = max(POLY_PAD, gate_l if abs(x - gate_x) < 1e-6 else POLY_PAD)
+        self.box('GatPoly', x - pad / 2, y - POLY_PAD / 2, x + pad / 2, y + POLY_PAD / 2)
+        self.square('Cont', x, y, CONT)
+        self.square('Metal1', x, y, VIA_PAD if via else CONT_PAD)
+        if via:
+            self.via(x, y)
+        if grow:
+            half = (VIA_PAD if via else CONT_PAD) / 2
+            left, down, right, up = grow
+            self.box('Metal1', x - half - left, y - half - down, x + half + right, y + half + up)
+
+    def label(self, net, layer, x, y, port=False):
+        if port:
+            self.square(layer + '.pin', x, y, 0.16)
+            self.top.shapes(self.layer[layer + '.pin']).insert(
+                db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+        else:
+            self.top.shapes(self.layer[layer + '.text']).insert(
+                db.DText(net, db.DTrans(db.DVector(snap(x), snap(y)))))
+
+    # DEVICES
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
@@ -139,161 +186,348 @@ class Builder:
             self.cells[key] = cell
         return self.cells[key]
 
-    def boxes(self, cell, layer):
-        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer]))).merged()
-        found = [polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()]
-        return sorted(found, key=lambda box: box.left)
-
-    # DEVICES
-    def device(self, entry):
-        name, _, finger = entry.partition('/')
-        kind, w, l, ng, drain, gate, source = DEVICES[name]
-        if finger:
-            w, ng = w / ng, 1
+    def place(self, name, x0, y0, parts=1, key=None):
+        """One device, or one of its parts where it is drawn as parallel pieces."""
+        kind, w, l, ng, _, _, _ = DEVICES[name]
+        w = w / parts
+        ng = max(ng // parts, 1)
         cell = self.pcell(kind, {'w': um(w), 'l': um(l), 'ng': str(ng)})
-        return cell, w / ng, drain, gate, source
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
+        device = Device(x0, y0, w, l, ng)
+        self.devices[key or name] = device
+        return device
 
-    def place_device(self, entry, x, y):
-        cell, finger_w, drain, gate, source = self.device(entry)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
-        sd = []
-        for index, strip in enumerate(self.boxes(cell, 'Metal1')):
-            sd.append((source if index % 2 == 0 else drain, x + strip.center().x))
-        gates = []
-        for poly in self.boxes(cell, 'GatPoly'):
-            gx = x + poly.center().x
-            gy = y + finger_w + GATE_PAD_RISE
-            pad = max(poly.width(), POLY_PAD)
-            self.box('GatPoly', gx - poly.width() / 2, y + finger_w, gx + poly.width() / 2, gy)
-            self.box('GatPoly', gx - pad / 2, gy - POLY_PAD / 2, gx + pad / 2, gy + POLY_PAD / 2)
-            self.square('Cont', gx, gy, CONT)
-            self.square('Metal1', gx, gy, CONT_PAD)
-            gates.append((gate, gx, gy))
-        return sd, gates, cell.dbbox().right
+    def tie(self, kind, x1, y1, x2, y2):
+        cell = self.pcell(kind, {'w': um(x2 - x1), 'l': um(y2 - y1)})
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x1, y1))))
 
-    # CHANNELS
-    @staticmethod
-    def track_order(nets, supply):
-        order = []
-        for net in sorted(set(nets), key=NET_ORDER.index):
-            pair = next((pair for pair in PAIRS if net in pair), None)
-            if pair and net == pair[0]:
-                order.append((supply, pair))
-            order.append((net, None))
-            if pair and net == pair[1]:
-                order.append((supply, pair))
-        return order
-
-    def channel(self, stubs, base, supply):
-        """One Metal2 track a net, stacked up from base; Metal1 stubs reach up or down to it."""
-        nets = self.track_order([net for net, _, _ in stubs], supply)
-        for index, (net, shielded) in enumerate(nets):
-            ty = base + TRACK_PITCH / 2 + index * TRACK_PITCH
-            xs = []
-            if shielded:
-                xs = [sx for stub_net, sx, _ in stubs if stub_net in shielded]
-            for stub_net, sx, sy in stubs:
-                if stub_net == net and not shielded:
-                    self.box('Metal1', sx - STUB_WIDTH / 2, sy, sx + STUB_WIDTH / 2, ty)
-                    self.via(sx, ty)
-                    xs.append(sx)
-            self.tracks.append((net, ty, xs))
-        return len(nets) * TRACK_PITCH
-
-    def channel_nets(self, entries):
-        sd, gates = [], []
-        for entry in entries:
-            cell, _, drain, gate, source = self.device(entry)
-            strips = len(self.boxes(cell, 'Metal1'))
-            sd += [source, drain][:strips]
-            gates.append(gate)
-        return sd, gates
-
-    # ROWS AND TIES
+    # BUILD
     def build(self):
-        y = 0.0
-        right = 0.0
-        ties = []
-        well = None
-        for kind, entries in ROWS:
-            if kind in TIE_NET:
-                ties.append((kind, y))
-                y += TIE_HEIGHT + 0.8
-                continue
-            supply = TIE_NET['ptap' if kind == 'nmos' else 'ntap']
-            sd_nets, _ = self.channel_nets(entries)
-            device_y = y + len(self.track_order(sd_nets, supply)) * TRACK_PITCH + 0.5
-            x = 0.0
-            sd_stubs, gate_stubs, height = [], [], 0.0
-            for entry in entries:
-                sd, gates, width = self.place_device(entry, x, device_y)
-                sd_stubs += [(net, sx, device_y) for net, sx in sd]
-                gate_stubs += gates
-                height = max(height, self.device(entry)[1])
-                x += width + DEVICE_GAP
-            right = max(right, x - DEVICE_GAP)
-            self.channel(sd_stubs, y, supply)
-            gate_base = device_y + height + GATE_PAD_RISE + 0.55
-            y = gate_base + self.channel(gate_stubs, gate_base, supply) + 0.5
-            if kind == 'pmos':
-                well = device_y - 0.6
-
-        # Tie strips are wide Metal1, so every other Metal1 shape keeps 0.5 um or more from them.
-        for kind, ty in ties:
-            cell = self.pcell(kind + '1', {'w': um(right), 'l': um(TIE_HEIGHT)})
-            self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(0, ty)))
-            steps = int((right - 1.0) / TIE_VIA_STEP) + 1
-            xs = [snap(0.5 + index * (right - 1.0) / max(steps - 1, 1)) for index in range(steps)]
-            mid = ty + TIE_HEIGHT / 2
-            for x in xs:
-                self.via(x, mid)
-            self.tracks.append((TIE_NET[kind], mid, xs))
-            if kind == 'ntap':
-                self.box('NWell', -0.6, well, right + 0.6, ty + TIE_HEIGHT + 0.6)
-
-        self.route_spines()
-        self.label()
+        self.ties()
+        self.tails()
+        self.pairs()
+        self.drain_tracks()
+        self.columns()
+        self.latch()
+        self.replica_tail()
+        self.spines()
         return self.layout
 
-    # SPINES AND LABELS
-    def route_spines(self):
-        count = {}
-        for net, _, _ in self.tracks:
-            count[net] = count.get(net, 0) + 1
-        spined = sorted((net for net in count if count[net] > 1), key=NET_ORDER.index)
-        self.spine_x = {net: -1.2 - index * SPINE_PITCH for index, net in enumerate(spined)}
-        ends = {}
-        for net, ty, xs in self.tracks:
-            ends[net, ty] = max(xs)
-        for first, second in PAIRS:
-            for net, ty, xs in self.tracks:
-                if net in (first, second):
-                    partner = second if net == first else first
-                    for other, other_y, other_xs in self.tracks:
-                        if other == partner and abs(other_y - ty) <= TRACK_PITCH + 1e-6:
-                            ends[net, ty] = max(ends[net, ty], max(other_xs))
-        for net, ty, xs in self.tracks:
-            left, rightmost = min(xs), ends[net, ty]
-            if net in self.spine_x:
-                left = self.spine_x[net]
-                self.via(left, ty)
-            if rightmost - left < 0.2:
-                rightmost = left + 0.2
-            self.box('Metal2', left - 0.2, ty - TRACK_WIDTH / 2, rightmost + 0.2,
-                     ty + TRACK_WIDTH / 2)
-        for net, sx in self.spine_x.items():
-            ys = [ty for n, ty, _ in self.tracks if n == net]
-            self.box('Metal1', sx - SPINE_WIDTH / 2, min(ys) - VIA_PAD / 2,
-                     sx + SPINE_WIDTH / 2, max(ys) + VIA_PAD / 2)
+    def ties(self):
+        self.tie('ptap1', LEFT, -4.7, RIGHT, -3.7)
+        self.tie('ptap1', LEFT, N_TOP + 1.4, 8.6, N_TOP + 2.4)
+        self.tie('ptap1', -4.69, ROW2_Y, -3.69, ROW2_Y + 2.5)
+        self.tie('ptap1', 5.45, ROW2_Y, 6.45, ROW2_Y + 2.5)
+        self.tie('ntap1', 4.6, P_TOP - 2.0, 5.6, P_TOP)
+        self.box('NWell', -8.9, P_TOP - 3.31, 5.84, P_TOP + 0.31)
+        self.label('VSS', 'Metal1', 0.0, -4.2, port=True)
 
-    def label(self):
-        for net in PORTS + PROBED:
-            net_y, xs = next((ty, xs) for n, ty, xs in self.tracks if n == net)
-            x = self.spine_x.get(net, min(xs))
-            layer = 'Metal2.pin' if net in PORTS else 'Metal2.text'
-            if net in PORTS:
-                self.box(layer, x - 0.2, net_y - TRACK_WIDTH / 2, x + 0.2, net_y + TRACK_WIDTH / 2)
-            self.top.shapes(self.layer[layer]).insert(db.DText(net, db.DTrans(x, net_y)))
+    # ROW 1: TAILS, KEEPERS AND SWITCHES
+    def tails(self):
+        y = ROW1_Y
+        top = y + 1.0
+        pad_y = y - PAD_RISE
+        vbn_y, sae_y, track_y = pad_y, pad_y - 0.5, y + 0.5
+        tail_main = self.place('Mtail_main', -7.42, y)
+        switch_main = self.place('Mswitch_main', -0.66, y)
+        keep_main = self.place('Mkeep_main', 0.96, y)
+        keep_aux = self.place('Mkeep_aux', 2.49, y)
+        switch_aux = self.place('Mswitch_aux', 3.97, y)
+        tail_aux = self.place('Mtail_aux', 5.08, y)
+
+        # VSS strips down to the tie strip
+        for device in (tail_main, tail_aux):
+            for x in device.strips[0::2]:
+                self.strip(x, y, -3.8)
+        for device in (keep_main, keep_aux):
+            self.strip(device.strips[1], y, -3.8)
+
+        # VBN: one poly bar a device, one contact each
+        vbn_xs = []
+        for device in (tail_main, keep_main, keep_aux, tail_aux):
+            left, right = device.gates[0], device.gates[-1]
+            self.box('GatPoly', left - 0.25, pad_y - POLY_PAD / 2, right + 0.25, pad_y + POLY_PAD / 2)
+            for x in device.gates:
+                self.box('GatPoly', x - 0.25, pad_y, x + 0.25, y)
+            self.gate_contact(left, pad_y, left, 0.5, y, via=True, grow=(0, 0.12, 0, 0))
+            vbn_xs.append(left)
+        self.m2(vbn_xs[0], vbn_y, 9.2, vbn_y)
+
+        # SAE to the switches
+        for device in (switch_main, switch_aux):
+            for x in device.gates:
+                self.gate_contact(x, pad_y, x, device.l, y)
+        self.m1(switch_main.gates[0], pad_y, switch_main.gates[1], pad_y, CONT_PAD)
+        sae_main = (switch_main.gates[0] + switch_main.gates[1]) / 2
+        for x in (sae_main, switch_aux.gates[0]):
+            self.m1(x, pad_y, x, sae_y)
+            self.via(x, sae_y)
+        self.m2(-9.0, sae_y, switch_aux.gates[0], sae_y)
+        self.via(-9.0, sae_y)
+
+        # tail nodes over the actives
+        for device, switch in ((tail_main, switch_main), (tail_aux, switch_aux)):
+            xs = device.strips[1::2] + [switch.strips[1]]
+            for x in xs:
+                self.via(x, track_y)
+            self.m2(min(xs), track_y, max(xs), track_y)
+
+        # sources up to the pair row
+        for x in switch_main.strips[0::2] + [keep_main.strips[0]]:
+            self.strip(x, top, -0.9)
+        self.strip(switch_aux.strips[0], top, -0.9)
+        self.strip(keep_aux.strips[0], top, ROW2_Y)
+        self.m1(-0.88, -1.0, keep_main.strips[0], -1.0)
+        self.m1(keep_aux.strips[0], -1.0, switch_aux.strips[0], -1.0)
+        self.label('src_main', 'Metal1', 0.2, -1.0)
+        self.label('src_aux', 'Metal1', 3.3, -1.0)
+        self.label('VBN', 'Metal2', 8.5, vbn_y, port=True)
+
+    # ROW 2: INPUT PAIRS
+    def pairs(self):
+        y = ROW2_Y
+        top = y + 2.5
+        pad_y = y - PAD_RISE
+        main = [self.place('Mmain_p', -1.91, y, 2, 'A0'), self.place('Mmain_n', -1.03, y, 2, 'B0'),
+                self.place('Mmain_n', -0.15, y, 2, 'B1'), self.place('Mmain_p', 0.73, y, 2, 'A1'),
+                self.place('Maux_p', 1.61, y), self.place('Maux_n', 2.49, y)]
+        a0, b0, b1, a1, aux_p, aux_n = main
+
+        # INN: the inner gates share one poly bar
+        self.box('GatPoly', b0.gates[0] - 0.25, pad_y - POLY_PAD / 2, b1.gates[0] + 0.25,
+                 pad_y + POLY_PAD / 2)
+        for device in (b0, b1):
+            x = device.gates[0]
+            self.box('GatPoly', x - 0.25, pad_y, x + 0.25, y)
+        self.square('Cont', 0.0, pad_y, CONT)
+        self.box('Metal1', -0.25, pad_y - CONT_PAD / 2, 0.25, pad_y + CONT_PAD / 2)
+        self.label('INN', 'Metal1', 0.0, pad_y, port=True)
+
+        # INP: outer gates joined on Metal2
+        for device in (a0, a1):
+            self.gate_contact(device.gates[0], pad_y, device.gates[0], 0.5, y, via=True,
+                              grow=(0, 0, 0, 0.1))
+        self.m2(a0.gates[0], pad_y, a1.gates[0], pad_y)
+        self.label('INP', 'Metal2', -0.9, pad_y, port=True)
+
+        for device, net in ((aux_p, 'TRIMP'), (aux_n, 'TRIMN')):
+            x = device.gates[0]
+            self.gate_contact(x, pad_y, x, 0.5, y, grow=(0, 0.12, 0, 0))
+            self.label(net, 'Metal1', x, pad_y, port=True)
+
+        # sources down to row 1
+        for x in (b0.strips[0], b1.strips[1]):
+            self.strip(x, y, -1.1)
+
+        # dummies, tied to the tie islands beside them
+        for x0, tie_x in ((-3.39, -4.19), (3.97, 5.95)):
+            dummy = self.place('dummy', x0, y, key='dummy%g' % x0)
+            outer = dummy.strips[0] if tie_x < 0 else dummy.strips[1]
+            self.m1(tie_x, y + 1.25, dummy.strips[1 if tie_x < 0 else 0], y + 1.25, 0.3)
+            self.gate_contact(dummy.gates[0], pad_y, dummy.gates[0], 0.5, y)
+            self.strip(outer, y, pad_y)
+            self.m1(outer, pad_y, dummy.gates[0], pad_y, CONT_PAD)
+            spine = -9.6 if tie_x < 0 else 9.8
+            self.via(tie_x, y + 1.25)
+            self.via(spine, y + 1.25)
+            self.m2(tie_x, y + 1.25, spine, y + 1.25)
+        self.pair_top = top
+
+    # DRAIN TRACKS BETWEEN ROW 2 AND ROW 3
+    def drain_tracks(self):
+        top = self.pair_top
+        dp_y, dn_y = top + 0.5, top + 1.0
+        a0, b0, a1, aux_n = (self.devices[key] for key in ('A0', 'B0', 'A1', 'Maux_n'))
+        iso_bottom = P_TOP - 1.0
+
+        # the left dp strip runs on into Miso_p's source strip
+        self.box('Metal1', -1.84, top, -1.64, iso_bottom)
+        self.via(-1.74, dp_y)
+        self.strip(a1.strips[1], top, dp_y)
+        self.via(a1.strips[1], dp_y)
+        self.m2(-1.74, dp_y, a1.strips[1], dp_y)
+
+        for x in (b0.strips[1], aux_n.strips[1]):
+            self.strip(x, top, dn_y)
+            self.via(x, dn_y)
+        self.strip(1.72, iso_bottom, dn_y)
+        self.via(1.72, dn_y)
+        self.m2(b0.strips[1], dn_y, aux_n.strips[1], dn_y)
+        self.label('drain_p', 'Metal2', 0.5, dp_y)
+        self.label('drain_n', 'Metal2', 0.5, dn_y)
+
+    # ROWS 3 AND 4: COLUMNS WITH SHARED GATES
+    def column(self, p_name, n_name, x0, key):
+        p_device = self.place(p_name, x0, P_TOP - DEVICES[p_name][1], key=key + '_p')
+        n_device = None
+        if n_name:
+            n_device = self.place(n_name, x0, N_BOTTOM, parts=2 if n_name == 'Mlat_tail' else 1,
+                                  key=key + '_n')
+            x = p_device.gates[0]
+            self.box('GatPoly', x - 0.065, P_TOP, x + 0.065, N_BOTTOM)
+        return p_device, n_device
+
+    def columns(self):
+        gap_sae, gap_link, gap_fire = P_TOP + 0.35, P_TOP + 0.6, P_TOP + 0.85
+        vdd_y = P_TOP - 0.25
+        vdd_xs = []
+        vss_xs = []
+        chain = [('rep', 'Mreset_rep', 'Mswitch_rep'), ('sharp1', 'Msharp1_p', 'Msharp1_n'),
+                 ('sharp2', 'Msharp2_p', 'Msharp2_n'), ('fire', 'Mfire_p', 'Mfire_n')]
+
+        # REPLICA AND ITS INVERTERS
+        previous = None
+        for key, p_name, n_name in chain:
+            p_device, n_device = self.column(p_name, n_name, COLUMN_X0[key], key)
+            source, drain = p_device.strips
+            gate = p_device.gates[0]
+            self.strip(drain, P_TOP, N_BOTTOM)
+            vdd_xs.append(source)
+            if key == 'rep':
+                self.gate_contact(gate - PAD_SHIFT, gap_sae, gate, 0.13, P_TOP, via=True,
+                                  grow=(0.17, 0, 0, 0))
+                self.via(source, N_BOTTOM + 0.5)
+                self.label('rep', 'Metal1', drain, gap_link)
+            else:
+                vss_xs.append((source, n_device.top))
+                self.gate_contact(gate - PAD_SHIFT, gap_link, gate, 0.13, P_TOP)
+                self.m1(previous, gap_link, gate - PAD_SHIFT, gap_link, CONT_PAD)
+            previous = drain
+        fire_x = previous
+        self.via(fire_x, gap_fire)
+
+        # OUTPUTS, RESETS AND ISOLATION SWITCHES, MIRRORED ABOUT X = 0
+        self.fire_xs = [fire_x]
+        self.sae_xs = [COLUMN_X0['rep'] + 0.405 - PAD_SHIFT, -9.0]
+        reset_sae = P_TOP - 0.5 - PAD_RISE
+        reset_xs = [-9.0]
+        for side in (-1, 1):
+            def x0(key):
+                return COLUMN_X0[key] if side < 0 else -COLUMN_X0[key] - 0.81
+
+            suffix = '_p' if side < 0 else '_n'
+            out_name = 'Mout' + ('' if side < 0 else '_b')
+            out_p, out_n = self.column(out_name + '_p', out_name + '_n', x0('out'), 'out' + suffix)
+            reset, _ = self.column('Mreset' + suffix, None, x0('reset'), 'reset' + suffix)
+            iso, lat_tail = self.column('Miso' + suffix, 'Mlat_tail', x0('iso'), 'iso' + suffix)
+
+            # output: drain strip outward, gate contact in the gap and Metal1 from the latch drain
+            outer = 0 if side < 0 else 1
+            drain, source = out_p.strips[outer], out_p.strips[1 - outer]
+            self.strip(drain, P_TOP, N_BOTTOM)
+            vdd_xs.append(source)
+            vss_xs.append((source, out_n.top))
+            gate = out_p.gates[0]
+            pad_x = gate - side * PAD_SHIFT
+            self.gate_contact(pad_x, gap_sae, gate, 0.13, P_TOP)
+            self.m1(pad_x, gap_sae, side * 0.57, gap_sae)
+            self.label('OUT' if side < 0 else 'OUT_B', 'Metal1', drain, P_TOP + 0.6, port=True)
+
+            # reset: gate on SAE from below, drain bridged to the isolation switch
+            gate = reset.gates[0]
+            self.gate_contact(gate, reset_sae, gate, 0.13, reset.bottom, via=True,
+                              grow=(0.1, 0, 0.1, 0))
+            reset_xs.append(gate)
+            outer_reset = reset.strips[0] if side < 0 else reset.strips[1]
+            inner_reset = reset.strips[1] if side < 0 else reset.strips[0]
+            vdd_xs.append(outer_reset)
+            iso_outer = iso.strips[0] if side < 0 else iso.strips[1]
+            iso_inner = iso.strips[1] if side < 0 else iso.strips[0]
+            self.m1(inner_reset, vdd_y, iso_outer, vdd_y)
+
+            # isolation switch and latch tail half share the fire gate
+            gate = iso.gates[0]
+            self.gate_contact(gate, gap_fire, gate, 0.13, P_TOP, via=True, grow=(0.1, 0, 0.1, 0))
+            self.fire_xs.append(gate)
+            self.m1(iso_inner, P_TOP - 0.6, side * 0.51, P_TOP - 0.6)
+            tail_outer = lat_tail.strips[0] if side < 0 else lat_tail.strips[1]
+            vss_xs.append((tail_outer, lat_tail.top))
+
+        self.m2(min(self.fire_xs), gap_fire, max(self.fire_xs), gap_fire)
+        self.m2(min(self.sae_xs), gap_sae, max(self.sae_xs), gap_sae)
+        self.via(-9.0, gap_sae)
+        self.m2(min(reset_xs), reset_sae, max(reset_xs), reset_sae)
+        self.via(-9.0, reset_sae)
+        self.label('fire', 'Metal2', 0.0, gap_fire)
+        self.label('SAE', 'Metal2', -9.0, gap_sae, port=True)
+
+        # VDD over row 3, to the n-well tie
+        vdd_xs += [0.0, 5.1]
+        for x in vdd_xs:
+            self.via(x, vdd_y)
+        self.m2(min(vdd_xs), vdd_y, max(vdd_xs), vdd_y)
+        self.label('VDD', 'Metal2', 5.1, vdd_y, port=True)
+
+        # VSS strips of row 4 up to the top tie strip
+        for x, bottom in vss_xs:
+            self.strip(x, bottom, N_TOP + 1.5)
+
+    # LATCH
+    def latch(self):
+        lat_p_y, lat_n_y = N_TOP + PAD_RISE, N_TOP + PAD_RISE + 0.5
+        cross_pp = self.place('Mcross_p_p', -0.66, P_TOP - 2.0)
+        self.place('Mcross_p_n', -0.15, P_TOP - 2.0)
+        cross_np = self.place('Mcross_n_p', -0.78, N_BOTTOM)
+        cross_nn = self.place('Mcross_n_n', -0.15, N_BOTTOM)
+
+        # poly through the gap, drains joined across it
+        for p_gate, n_gate in ((cross_pp.gates[0], cross_np.gates[0]),
+                               (-cross_pp.gates[0], cross_nn.gates[0])):
+            left = min(p_gate - 0.065, n_gate - 0.125)
+            right = max(p_gate + 0.065, n_gate + 0.125)
+            self.box('GatPoly', left, P_TOP + 0.18, right, N_BOTTOM - 0.18)
+        for side in (-1, 1):
+            self.box('Metal1', side * 0.43, P_TOP, side * 0.71, N_BOTTOM)
+
+        # pSD across the 0.4 um gap to the isolation switches, which would be a notch otherwise
+        for side in (-1, 1):
+            self.box('pSD', side * 0.5, P_TOP - 1.3, side * 1.24, P_TOP + 0.3)
+
+        # latch tail across the pair
+        for x in (-1.21, 0.0, 1.21):
+            self.via(x, N_BOTTOM + 0.4)
+        self.m2(-1.21, N_BOTTOM + 0.4, 1.21, N_BOTTOM + 0.4)
+
+        # cross-coupling above row 4: lat_p on the lower track, lat_n on the upper
+        tracks = ((-0.63, lat_p_y, cross_nn.gates[0], 0.2, (0, 0.125, 0, 0), 'lat_p'),
+                  (0.63, lat_n_y, cross_np.gates[0], -0.2, (0, 0, 0, 0.115), 'lat_n'))
+        for strip_x, y, gate, pad_x, grow, net in tracks:
+            self.strip(strip_x, N_TOP, y)
+            self.via(strip_x, y)
+            self.gate_contact(pad_x, y, gate, 0.25, N_TOP, via=True, grow=grow)
+            self.m2(strip_x, y, pad_x, y)
+            self.label(net, 'Metal2', strip_x, y)
+
+    # ROW 5: REPLICA TAIL
+    def replica_tail(self):
+        y = N_TOP + 2.8
+        tail = self.place('Mtail_rep', -8.53, y)
+        for x in tail.strips[0::2]:
+            self.strip(x, y, N_TOP + 2.3)
+        track_y = y + 0.5
+        for x in tail.strips[1::2]:
+            self.via(x, track_y)
+        source = self.devices['rep_n'].strips[0]
+        self.m2(source, track_y, tail.strips[-2], track_y)
+        self.m2(source, N_BOTTOM + 0.5, source, track_y)
+
+        pad_y = y + 1.0 + PAD_RISE
+        self.box('GatPoly', tail.gates[0] - 0.25, pad_y - POLY_PAD / 2, tail.gates[-1] + 0.25,
+                 pad_y + POLY_PAD / 2)
+        for x in tail.gates:
+            self.box('GatPoly', x - 0.25, y + 1.0, x + 0.25, pad_y)
+        self.square('Cont', tail.gates[-1], pad_y, CONT)
+        self.square('Metal1', tail.gates[-1], pad_y, CONT_PAD)
+        self.m1(tail.gates[-1], pad_y, 9.2, pad_y, CONT_PAD)
+        self.vbn_top = pad_y
+
+    # EDGE SPINES
+    def spines(self):
+        self.m1(-9.6, -4.0, -9.6, N_TOP + 1.9, 0.3)
+        self.m1(9.8, -4.0, 9.8, ROW2_Y + 1.25, 0.3)
+        self.m1(9.2, ROW1_Y - PAD_RISE, 9.2, self.vbn_top, 0.29)
+        self.via(9.2, ROW1_Y - PAD_RISE)
+        self.m1(-9.0, ROW1_Y - PAD_RISE - 0.5, -9.0, P_TOP + 0.35, 0.29)
 
 
 if __name__ == '__main__':
