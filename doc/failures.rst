@@ -162,3 +162,47 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
   carries 18 to 30 fF against the 0.3 to 0.6 fF estimated in the schematic, so -8 mV still
   resolves the wrong way and +8 mV takes 1.20 ns at tt. A compact placement with local wiring
   of the latch, replica and drain nets is needed.
+- **Long wiring slowed the first cut.** In the first cut every net left its row on Metal2
+  tracks as long as the row and reached the other rows through spines beside them. Extraction
+  gave 18 to 30 fF on drain_p, drain_n, rep, fire, lat_p and lat_n against 0.3 to 0.6 fF in
+  the schematic. With that layout (and the earlier sizes) +8 mV resolved in 1.20 ns at tt and
+  0.81 ns at ff_hot, -8 mV resolved the wrong way, and at ss_cold neither side resolved within
+  1.85 ns of SAE, where the schematic took 322.6 ps at tt.
+- **Compact layout.** We redrew the block in signal-flow order with local straps. The tails and
+  switches sit under the input pair (A B B A, with the auxiliary pair on the same diffusion and
+  a dummy at each end). The drains go straight up on two short Metal2 tracks to the resets and
+  isolation switches. The latch, the output inverters and the replica chain are PMOS/NMOS
+  columns that share their gate poly across one 1.2 um gap, and the replica chain is linked in
+  Metal1 inside that gap. The block is 408 um2 against 2,321 um2 for the first cut, and LVS now
+  matches the schematic less its six ``cparasitic`` wire loads, which ``make layout`` writes as
+  ``build/netlist/sense_amp_drawn.spice``.
+
+  Extracted wiring (``signoff extract``, sum of the C elements on each net):
+
+  ============  ======  =========
+  Net           fF      Aimed at
+  ============  ======  =========
+  drain_p       2.11    3
+  drain_n       2.21    3
+  lat_p         2.84    2
+  lat_n         3.00    2
+  fire          2.73    2
+  rep           0.81    1.5
+  ============  ======  =========
+
+  The resolve bench now takes VBN from a resistor, two diodes and a MIM capacitor in the deck,
+  so the row holds the amplifier alone. Resolve time for +-8 mV (``signoff sim``, ps):
+
+  =========  =======================  =========================  =========
+  Corner     Schematic, no wire load  Schematic, XCw_* included  Layout
+  =========  =======================  =========================  =========
+  tt         312.7                    334.2                      310.8
+  ss_cold    559.4                    596.9                      560.5
+  ff_hot     223.2                    236.9                      229.7
+  =========  =======================  =========================  =========
+
+- **Latch and fire wiring above the estimate.** lat_p, lat_n and fire stay about 0.7 to 1 fF
+  over the 2 fF aimed at. About 1 fF of each latch node is coupling to the other latch node and
+  to lat_tail, mostly between the strips and gates of the cross-coupled devices. fire runs 6 um
+  on Metal2 from the replica chain to the isolation switches. The resolve time is met at every
+  corner regardless, with 40 ps to spare at ss_cold.
