@@ -7,13 +7,14 @@ COSIM := build/cosim/calibrator_cosim.so
 RTL := rtl/trim_calibrator.sv rtl/calibrator_cosim.sv
 XSCHEM_HOME := $(CURDIR)/build/home
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
 .PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff clean
 
-all: setup netlist cosim check-generated
+all: setup netlist cosim layout check-generated
 
 # SET-UP
 # apt packages and the Python environment, done once on a fresh machine
@@ -47,14 +48,12 @@ $(COSIM): $(RTL)
 	@test -s $@ || { cat build/cosim/vlnggen.log; echo "$@ not built"; exit 1; }
 
 # LAYOUT
-layout: build/netlist/sense_amp_drawn.spice
-	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py build/gds/sense_amp.gds
+layout: build/gds/sense_amp.gds
 
-# The drawn block carries its own wiring, so LVS compares it with the schematic less its
-# estimated wire loads (cparasitic instances).
-build/netlist/sense_amp_drawn.spice: build/netlist/sense_amp.spice
-	grep -v ' cparasitic ' $< >$@
+# the venv's python has no klayout module, so the kit's python runs the script
+build/gds/sense_amp.gds: layout/sense_amp.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py $@
 
 # GENERATED FILES
 generate:

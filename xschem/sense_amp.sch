@@ -132,18 +132,6 @@ N 2120 2130 2120 2150 {lab=VSS}
 N 2080 2100 2060 2100 {lab=lat_n}
 N 2120 2070 2120 2050 {lab=OUT_B}
 N 2120 2100 2140 2100 {lab=VSS}
-N 0 2470 0 2450 {lab=drain_p}
-N 0 2530 0 2550 {lab=VSS}
-N 700 2470 700 2450 {lab=drain_n}
-N 700 2530 700 2550 {lab=VSS}
-N 1400 2470 1400 2450 {lab=lat_p}
-N 1400 2530 1400 2550 {lab=VSS}
-N 2100 2470 2100 2450 {lab=lat_n}
-N 2100 2530 2100 2550 {lab=VSS}
-N 0 2770 0 2750 {lab=rep}
-N 0 2830 0 2850 {lab=VSS}
-N 700 2770 700 2750 {lab=fire}
-N 700 2830 700 2850 {lab=VSS}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=TRIMP}
@@ -538,48 +526,6 @@ C {lab_pin.sym} 2120 2150 1 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 2100 0 0 {name=l126 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 2120 2050 3 0 {name=l127 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2140 2100 2 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2500 0 0 {name=Cw_drain_p
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2450 3 0 {name=l129 sig_type=std_logic lab=drain_p}
-C {lab_pin.sym} 0 2550 1 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 2500 0 0 {name=Cw_drain_n
-model=cparasitic
-C=3f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 2450 3 0 {name=l131 sig_type=std_logic lab=drain_n}
-C {lab_pin.sym} 700 2550 1 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 2500 0 0 {name=Cw_lat_p
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 2450 3 0 {name=l133 sig_type=std_logic lab=lat_p}
-C {lab_pin.sym} 1400 2550 1 0 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 2100 2500 0 0 {name=Cw_lat_n
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 2100 2450 3 0 {name=l135 sig_type=std_logic lab=lat_n}
-C {lab_pin.sym} 2100 2550 1 0 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 2800 0 0 {name=Cw_rep
-model=cparasitic
-C=1.5f
-spiceprefix=X
-}
-C {lab_pin.sym} 0 2750 3 0 {name=l137 sig_type=std_logic lab=rep}
-C {lab_pin.sym} 0 2850 1 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 2800 0 0 {name=Cw_fire
-model=cparasitic
-C=2f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 2750 3 0 {name=l139 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 700 2850 1 0 {name=l140 sig_type=std_logic lab=VSS}
 T {holds drain_p at VDD while SAE is low, small to keep its drain off the integrating node} 90 -25 0 0 0.2 0.2 {}
 T {as Mreset_p} 790 -25 0 0 0.2 0.2 {}
 T {2.5 um2 for 3.5 mV pair sigma, about 10 uA a device keeps gm/Id near 15} 1490 -25 0 0 0.2 0.2 {}
@@ -612,9 +558,3 @@ T {OUT = not lat_p, low in reset, drives dout_latch and wire} 90 2075 0 0 0.2 0.
 T {as Mout_p} 790 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 1490 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 2190 2075 0 0 0.2 0.2 {}
-T {drain_p, 15 um of Metal1 and Metal2 across the pairs, resets, isolation and latch} 90 2475 0 0 0.2 0.2 {}
-T {as Cw_drain_p} 790 2475 0 0 0.2 0.2 {}
-T {lat_p, 10 um} 1490 2475 0 0 0.2 0.2 {}
-T {as Cw_lat_p} 2190 2475 0 0 0.2 0.2 {}
-T {rep, 7 um} 90 2775 0 0 0.2 0.2 {}
-T {fire to three gates, 10 um} 790 2775 0 0 0.2 0.2 {}
