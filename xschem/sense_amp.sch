@@ -28,7 +28,7 @@ N 720 330 720 350 {lab=src_aux}
 N 680 300 660 300 {lab=TRIMN}
 N 720 270 720 250 {lab=drain_n}
 N 720 300 740 300 {lab=VSS}
-N 1420 330 1420 350 {lab=tail_main}
+N 1420 330 1420 350 {lab=stop_main}
 N 1380 300 1360 300 {lab=SAE}
 N 1420 270 1420 250 {lab=src_main}
 N 1420 300 1440 300 {lab=VSS}
@@ -36,7 +36,7 @@ N 2120 330 2120 350 {lab=VSS}
 N 2080 300 2060 300 {lab=VBN}
 N 2120 270 2120 250 {lab=tail_main}
 N 2120 300 2140 300 {lab=VSS}
-N 20 630 20 650 {lab=tail_aux}
+N 20 630 20 650 {lab=stop_aux}
 N -20 600 -40 600 {lab=SAE}
 N 20 570 20 550 {lab=src_aux}
 N 20 600 40 600 {lab=VSS}
@@ -132,6 +132,22 @@ N 2120 2130 2120 2150 {lab=VSS}
 N 2080 2100 2060 2100 {lab=lat_n}
 N 2120 2070 2120 2050 {lab=OUT_B}
 N 2120 2100 2140 2100 {lab=VSS}
+N 20 2430 20 2450 {lab=tail_main}
+N -20 2400 -40 2400 {lab=sharp2}
+N 20 2370 20 2350 {lab=stop_main}
+N 20 2400 40 2400 {lab=VSS}
+N 720 2430 720 2450 {lab=tail_aux}
+N 680 2400 660 2400 {lab=sharp2}
+N 720 2370 720 2350 {lab=stop_aux}
+N 720 2400 740 2400 {lab=VSS}
+N 1420 2430 1420 2450 {lab=lat_p}
+N 1380 2400 1360 2400 {lab=SAE}
+N 1420 2370 1420 2350 {lab=VDD}
+N 1420 2400 1440 2400 {lab=VDD}
+N 2120 2430 2120 2450 {lab=lat_n}
+N 2080 2400 2060 2400 {lab=SAE}
+N 2120 2370 2120 2350 {lab=VDD}
+N 2120 2400 2140 2400 {lab=VDD}
 C {ipin.sym} -400 -400 0 0 {name=p1 lab=INP}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=INN}
 C {ipin.sym} -400 -320 0 0 {name=p3 lab=TRIMP}
@@ -222,7 +238,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 350 1 0 {name=l25 sig_type=std_logic lab=tail_main}
+C {lab_pin.sym} 1420 350 1 0 {name=l25 sig_type=std_logic lab=stop_main}
 C {lab_pin.sym} 1360 300 0 0 {name=l26 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 1420 250 3 0 {name=l27 sig_type=std_logic lab=src_main}
 C {lab_pin.sym} 1440 300 2 0 {name=l28 sig_type=std_logic lab=VSS}
@@ -246,7 +262,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 650 1 0 {name=l33 sig_type=std_logic lab=tail_aux}
+C {lab_pin.sym} 20 650 1 0 {name=l33 sig_type=std_logic lab=stop_aux}
 C {lab_pin.sym} -40 600 0 0 {name=l34 sig_type=std_logic lab=SAE}
 C {lab_pin.sym} 20 550 3 0 {name=l35 sig_type=std_logic lab=src_aux}
 C {lab_pin.sym} 40 600 2 0 {name=l36 sig_type=std_logic lab=VSS}
@@ -324,7 +340,7 @@ C {lab_pin.sym} 1420 850 3 0 {name=l59 sig_type=std_logic lab=tail_rep}
 C {lab_pin.sym} 1440 900 2 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=Msharp1_p
 l=0.13u
-w=0.6u
+w=1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -336,7 +352,7 @@ C {lab_pin.sym} 2120 850 3 0 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2140 900 2 0 {name=l64 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=Msharp1_n
 l=0.13u
-w=0.3u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -348,7 +364,7 @@ C {lab_pin.sym} 20 1150 3 0 {name=l67 sig_type=std_logic lab=sharp1}
 C {lab_pin.sym} 40 1200 2 0 {name=l68 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1200 0 0 {name=Msharp2_p
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -360,7 +376,7 @@ C {lab_pin.sym} 720 1150 3 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 1200 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=Msharp2_n
 l=0.13u
-w=0.5u
+w=1.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -526,6 +542,54 @@ C {lab_pin.sym} 2120 2150 1 0 {name=l125 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2060 2100 0 0 {name=l126 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 2120 2050 3 0 {name=l127 sig_type=std_logic lab=OUT_B}
 C {lab_pin.sym} 2140 2100 2 0 {name=l128 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=Mstop_main
+l=0.13u
+w=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 2450 1 0 {name=l129 sig_type=std_logic lab=tail_main}
+C {lab_pin.sym} -40 2400 0 0 {name=l130 sig_type=std_logic lab=sharp2}
+C {lab_pin.sym} 20 2350 3 0 {name=l131 sig_type=std_logic lab=stop_main}
+C {lab_pin.sym} 40 2400 2 0 {name=l132 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2400 0 0 {name=Mstop_aux
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 720 2450 1 0 {name=l133 sig_type=std_logic lab=tail_aux}
+C {lab_pin.sym} 660 2400 0 0 {name=l134 sig_type=std_logic lab=sharp2}
+C {lab_pin.sym} 720 2350 3 0 {name=l135 sig_type=std_logic lab=stop_aux}
+C {lab_pin.sym} 740 2400 2 0 {name=l136 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2400 0 0 {name=Mreset_lat_p
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 2450 1 0 {name=l137 sig_type=std_logic lab=lat_p}
+C {lab_pin.sym} 1360 2400 0 0 {name=l138 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 1420 2350 3 0 {name=l139 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1440 2400 2 0 {name=l140 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 2400 0 0 {name=Mreset_lat_n
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 2450 1 0 {name=l141 sig_type=std_logic lab=lat_n}
+C {lab_pin.sym} 2060 2400 0 0 {name=l142 sig_type=std_logic lab=SAE}
+C {lab_pin.sym} 2120 2350 3 0 {name=l143 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2140 2400 2 0 {name=l144 sig_type=std_logic lab=VDD}
 T {holds drain_p at VDD while SAE is low, small to keep its drain off the integrating node} 90 -25 0 0 0.2 0.2 {}
 T {as Mreset_p} 790 -25 0 0 0.2 0.2 {}
 T {2.5 um2 for 3.5 mV pair sigma, about 10 uA a device keeps gm/Id near 15} 1490 -25 0 0 0.2 0.2 {}
@@ -541,9 +605,9 @@ T {as Mkeep_main} 2190 575 0 0 0.2 0.2 {}
 T {replica reset} 90 875 0 0 0.2 0.2 {}
 T {as Mswitch_main} 790 875 0 0 0.2 0.2 {}
 T {14 units into the small rep node, fire comes when the drains have fallen 0.15 to 0.22 V at every corner} 1490 875 0 0 0.2 0.2 {}
-T {minimum load on rep} 2190 875 0 0 0.2 0.2 {}
+T {small load on rep, drives the wider sharp2} 2190 875 0 0 0.2 0.2 {}
 T {as Msharp1_p} 90 1175 0 0 0.2 0.2 {}
-T {sharpens the slow rep ramp, so isolation and latch tail switch together} 790 1175 0 0 0.2 0.2 {}
+T {sharpens the slow rep ramp, so isolation and latch tail switch together, and drives both stop switches} 790 1175 0 0 0.2 0.2 {}
 T {as Msharp2_p} 1490 1175 0 0 0.2 0.2 {}
 T {drives the latch tail and both isolation gates, about 6 fF} 2190 1175 0 0 0.2 0.2 {}
 T {as Mfire_p} 90 1475 0 0 0.2 0.2 {}
@@ -558,3 +622,7 @@ T {OUT = not lat_p, low in reset, drives dout_latch and wire} 90 2075 0 0 0.2 0.
 T {as Mout_p} 790 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 1490 2075 0 0 0.2 0.2 {}
 T {as Mout_p} 2190 2075 0 0 0.2 0.2 {}
+T {stops the main tail one stage before fire, so the drains hold the decision and the data lines are not dragged down} 90 2375 0 0 0.2 0.2 {}
+T {as Mstop_main} 790 2375 0 0 0.2 0.2 {}
+T {resets lat_p while fire is still high after SAE falls, without it the last decision biased the next by 14 mV at ss_cold} 1490 2375 0 0 0.2 0.2 {}
+T {as Mreset_lat_p} 2190 2375 0 0 0.2 0.2 {}
