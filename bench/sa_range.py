@@ -1,195 +1,184 @@
 import math
 import os
 import sys
+from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-import sense_deck as deck  # noqa: E402
+import macro_measure as measure  # noqa: E402
+import sense_loop as loop  # noqa: E402
 import trip  # noqa: E402
 
-CODES = (0, 16, 31)
-WINDOW = 0.060  # V, wider than the trim range at every corner
-STEPS = 10  # 0.12 mV final interval
-DELTA = 1e-3  # V, input step for the preamplifier gain
-SAE_RISE = 0.2e-9
-SAE_WIDTH = 2.0e-9
-SAMPLE = 1.9e-9  # after SAE_RISE, near the end of the pulse
-UNDECIDED = 0.01  # V between OUT and OUT_B
+CODES = (0, 15, 16, 31)  # one amplifier at each
+WINDOW_UA = 8.0  # differential cell current, wider than the trim range at every corner
+STEPS = 10
+GAIN_STEP_UA = 0.6  # about 6 mV at tt, either side of the trip point
+TAIL_DELAY = 100e-12
+MARGIN_AMPLIFIERS = (0, 1, 3)  # codes 0, 15 and 31
 
 
-class MeasureError(Exception):
-    pass
+class Environment:
+    def __init__(self, variables=os.environ):
+        try:
+            self.header = variables["SIGNOFF_HEADER"]
+            self.netlist = variables["SIGNOFF_NETLIST"]
+            self.folder = Path(variables["SIGNOFF_DIR"])
+            self.vdd = float(variables["SIGNOFF_VDD"])
+        except KeyError as error:
+            raise measure.MeasureError(f"{error.args[0]} is not set") from None
+        except ValueError:
+            raise measure.MeasureError("SIGNOFF_VDD is not a number") from None
 
 
 # MEASUREMENT
-
-def decision(out, out_b, vdd):
-    """1 when OUT wins, 0 when OUT_B wins, from the sign of OUT - OUT_B late in the SAE pulse.
-
-    A latch still regenerating near its trip point counts by its sign. Outputs that have not left
-    reset, or that are both high, fail.
-    """
-    values = (out, out_b)
-    if not all(isinstance(value, float) and math.isfinite(value) for value in values):
-        raise MeasureError(f"output samples {values} are not numbers")
-    if abs(out - out_b) < UNDECIDED or min(values) > 0.5 * vdd:
-        raise MeasureError(f"latch undecided, OUT {out:.3f} V, OUT_B {out_b:.3f} V")
-    return int(out > out_b)
-
-
-def input_gain(preamp_plus, preamp_minus, delta):
-    """Differential preamplifier gain from two operating points at +delta and -delta."""
-    if delta <= 0:
-        raise MeasureError("the input step must be positive")
-    return (preamp_plus - preamp_minus) / (2 * delta)
-
-
-def attenuation(preamp_low, preamp_high, trim_low, trim_high, gain):
-    """A: preamplifier response to the trim difference over its response to the input difference."""
-    if trim_high == trim_low or gain == 0:
-        raise MeasureError("the trim or the input does not move the preamplifier")
-    return (preamp_high - preamp_low) / (trim_high - trim_low) / gain
-
-
-def steps(trims, atten):
-    """Input-referred change of each code transition. A positive step moves the decision toward OUT = 1."""
-    if len(trims) != 32:
-        raise MeasureError(f"expected 32 trim voltages, got {len(trims)}")
-    return [atten * (high - low) for low, high in zip(trims, trims[1:])]
-
-
 def trim_range(trip_low_code, trip_high_code):
     return min(trip_low_code, -trip_high_code)
 
 
-def drain_margin(drains, gates, thresholds):
-    """Smallest drain voltage above gate minus Vt over the main pair."""
-    if not len(drains) == len(gates) == len(thresholds) == 2:
-        raise MeasureError("the main pair needs two drains, gates and thresholds")
-    return min(drain - (gate - vth) for drain, gate, vth in zip(drains, gates, thresholds))
+def bracket_trips(measured, lows, highs):
+    """Trip point of each comparator, the mean of the differentials measured at its last bracket's ends.
+
+    measured[k] maps a search value of comparator k to the differential that it gave.
+    """
+    result = []
+    for comparator, (low, high) in enumerate(zip(lows, highs)):
+        try:
+            result.append((measured[comparator][low] + measured[comparator][high]) / 2)
+        except KeyError:
+            raise measure.MeasureError(f"comparator {comparator} has no differential at {low} or {high}") from None
+    return result
 
 
-def single_row(output, tag, width):
-    rows = deck.tagged_rows(output, tag)
-    if len(rows) != 1 or len(rows[0]) != width:
-        raise MeasureError(f"expected one {tag} line of {width} numbers, got {rows}")
-    return rows[0]
+def fire_instant(table, amplifier, start, stop, vdd):
+    time = measure.column(table, "time")
+    fire = measure.first_crossing(time, measure.column(table, f"v(xsa{amplifier}.fire)"), vdd / 2, True, start, stop)
+    if fire is None:
+        raise measure.MeasureError(f"amplifier {amplifier} never fired between {start:.4g} and {stop:.4g} s")
+    return fire
 
 
-# DC DECK
-
-def bits(code):
-    return [(code >> bit) & 1 for bit in range(5)]
-
-
-def dc_deck(env, pair):
-    main_p, main_n, aux_p, aux_tail = pair
-    lines = deck.preamble(env, "sa_range operating points")
-    lines += [deck.reference(0)]
-    lines += deck.data_lines(0, env.vdd, env.vdd)
-    for bit in range(5):
-        lines += deck.buffered(f"c{bit}", 0)
-    lines += deck.buffered("cal", 0) + deck.buffered("en", "{vdd}") + deck.buffered("sae", "{vdd}")
-    lines += ["xbias en vbn vdd 0 sa_bias",
-              "xdac vref0 en cal c0 c1 c2 c3 c4 trimp trimn vdd 0 trim_dac",
-              "xsa inp0 inn0 trimp trimn vbn sae out out_b vdd 0 sense_amp"]
-    lines += deck.output_loads("out", "out_b")
-    preamp = f"$&v(xsa.{main_p.drain}) $&v(xsa.{main_n.drain})"
-    control = [".control"]
-    for code in range(32):
-        control += [f"alter vc{bit} dc = {level * env.vdd}" for bit, level in enumerate(bits(code))]
-        control += ["op", f'echo "CODE {code} $&v(trimp) $&v(trimn) {preamp}"']
-    control += [f"alter vc{bit} dc = {level * env.vdd}" for bit, level in enumerate(bits(16))]
-    control += [f"alter vinn0 dc = {env.vdd - DELTA}", "op", f'echo "PLUS {preamp}"',
-                f"alter vinn0 dc = {env.vdd}", f"alter vinp0 dc = {env.vdd - DELTA}", "op",
-                f'echo "MINUS {preamp}"',
-                f"alter vinp0 dc = {env.vdd}", "op",
-                f'echo "MARGIN {preamp} $&v(inp0) $&v(inn0) '
-                f'$&{deck.vth_vector("xsa", main_p)} $&{deck.vth_vector("xsa", main_n)} '
-                f'$&v(xsa.{aux_p.source}) {"0" if aux_tail == "vss" else f"$&v(xsa.{aux_tail})"}"',
-                ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+def drain_differential(table, amplifier, at):
+    time = measure.column(table, "time")
+    return (measure.value_at(time, measure.column(table, f"v(xsa{amplifier}.drain_p)"), at)
+            - measure.value_at(time, measure.column(table, f"v(xsa{amplifier}.drain_n)"), at))
 
 
-def dc_figures(output):
-    rows = deck.tagged_rows(output, "CODE")
-    if [int(row[0]) for row in rows] != list(range(32)) or any(len(row) != 5 for row in rows):
-        raise MeasureError("the code sweep is incomplete")
-    trims = [row[1] - row[2] for row in rows]
-    preamps = [row[3] - row[4] for row in rows]
-    plus = single_row(output, "PLUS", 2)
-    minus = single_row(output, "MINUS", 2)
-    gain = input_gain(plus[0] - plus[1], minus[0] - minus[1], DELTA)
-    atten = attenuation(preamps[15], preamps[16], trims[15], trims[16], gain)
-    drain_p, drain_n, gate_p, gate_n, vth_p, vth_n, aux_source, aux_tail = single_row(output, "MARGIN", 8)
-    return {"attenuation": atten,
-            "trim_step_mv": 1e3 * max(steps(trims, atten)),
-            "drain_margin_mv": 1e3 * drain_margin((drain_p, drain_n), (gate_p, gate_n), (vth_p, vth_n)),
-            "aux_tail_vds_mv": 1e3 * (aux_source - aux_tail)}
+def preamp_gain(output_plus, output_minus, input_plus, input_minus):
+    """Differential gain between two pulses either side of the trip point."""
+    if input_plus == input_minus:
+        raise measure.MeasureError("both gain pulses have the same input")
+    return (output_plus - output_minus) / (input_plus - input_minus)
 
 
-# TRIP DECK
+def saturation_margins(table, amplifier, at):
+    """Drain minus (gate minus Vth) of the main and auxiliary devices, as (main, auxiliary) lists."""
+    time = measure.column(table, "time")
 
-def trip_deck(env, values):
-    lines = deck.preamble(env, "sa_range trip points at codes " + ", ".join(map(str, CODES)))
-    lines += deck.buffered("low", 0) + deck.buffered("high", "{vdd}") + deck.buffered("en", "{vdd}")
-    lines += [f"vsae sae_source 0 pulse(0 {{vdd}} {SAE_RISE} 30p 30p {SAE_WIDTH} 10n)",
-              "xbuf_sae sae sae_source vbench 0 sg13g2_buf_1",
-              "xbias en vbn vdd 0 sa_bias"]
-    samples = []
-    for index, (code, value) in enumerate(zip(CODES, values)):
-        inp, inn = deck.input_levels(value, env.vdd)
-        code_nets = " ".join("high" if level else "low" for level in bits(code))
-        lines += [deck.reference(index)] + deck.data_lines(index, inp, inn)
-        lines += [f"xdac{index} vref{index} en low {code_nets} trimp{index} trimn{index} vdd 0 trim_dac",
-                  f"xsa{index} inp{index} inn{index} trimp{index} trimn{index} vbn sae out{index} out_b{index} "
-                  "vdd 0 sense_amp"]
-        lines += deck.output_loads(f"out{index}", f"out_b{index}")
-        samples += [f"meas tran sample_out{index} find v(out{index}) at={SAE_RISE + SAMPLE}",
-                    f"meas tran sample_out_b{index} find v(out_b{index}) at={SAE_RISE + SAMPLE}",
-                    f'echo "LATCH {index} $&sample_out{index} $&sample_out_b{index}"']
-    saved = " ".join(f"out{index} out_b{index}" for index in range(len(CODES)))
-    control = [".control", f"save {saved}", f"tran 10p {SAE_RISE + SAMPLE + 0.05e-9}"] + samples + [".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+    def value(name):
+        return measure.value_at(time, measure.column(table, name), at)
+
+    margins = {"main": [], "aux": []}
+    for pair, gates in (("main", ("inp", "inn")), ("aux", ("trimp", "trimn"))):
+        for side, gate in zip(("p", "n"), gates):
+            vth = value(f"@n.xsa{amplifier}.xm{pair}_{side}.nsg13_lv_nmos[vth]")
+            if not 0.05 < vth < 1.0:
+                raise measure.MeasureError(f"Vth of {pair}_{side} in amplifier {amplifier} reads {vth:.3f} V")
+            margins[pair].append(value(f"v(xsa{amplifier}.drain_{side})") - (value(f"v({gate}{amplifier})") - vth))
+    return margins["main"], margins["aux"]
 
 
-def trip_decisions(output, count, vdd):
-    rows = deck.tagged_rows(output, "LATCH")
-    if [int(row[0]) for row in rows] != list(range(count)) or any(len(row) != 3 for row in rows):
-        raise MeasureError("latch samples are missing")
-    return [decision(row[1], row[2], vdd) for row in rows]
+def tail_percent(table, start):
+    """Main tail current of amplifier 1 TAIL_DELAY after SAE, over the reference's on a held VBN."""
+    time = measure.column(table, "time")
+    at = start + TAIL_DELAY
+    shared = measure.value_at(time, measure.column(table, "@n.xsa1.xmtail_main.nsg13_lv_nmos[ids]"), at)
+    settled = measure.value_at(time, measure.column(table, "@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"), at)
+    if not settled > 0:
+        raise measure.MeasureError(f"the reference tail carries {settled:.3g} A")
+    return 100 * shared / settled
 
 
-# MAIN
+def vbn_before(table, start):
+    time = measure.column(table, "time")
+    return measure.value_at(time, measure.column(table, "v(vbn)"), start - 50e-12)
+
+
+# RUNS
+class Bench:
+    def __init__(self, env):
+        self.env = env
+        self.runs = 0
+        self.measured = [{} for _ in CODES]
+        self.vbn = 0.0
+
+    def simulate(self, pulses):
+        segments = [(list(CODES), pulses)]
+        stimuli = loop.trip_stimuli(self.env.vdd, segments)
+        stimuli += f".param vbn_settled={self.vbn:.6f}\n"
+        self.runs += 1
+        return loop.run("sa_range.sp", stimuli, self.env.folder, f"range{self.runs:02d}", self.env.header,
+                        self.env.netlist, "range.txt")
+
+    def decide(self, currents):
+        pulse = loop.Pulse(currents)
+        table = self.simulate([pulse])
+        found = loop.decisions(table, pulse.window, self.env.vdd)
+        for amplifier, (current, differential) in enumerate(zip(currents, loop.differentials(table, pulse.window, self.env.vdd))):
+            self.measured[amplifier][current] = differential
+        start, _ = loop.sense_window(table, pulse.window, self.env.vdd)
+        self.vbn = vbn_before(table, start)
+        return found
+
 
 def main():
-    env = deck.environment()
-    with open(env.netlist) as handle:
-        devices = deck.subckt_devices(handle.read(), "sense_amp")
-    main_p = deck.device_on_gate(devices, "INP")
-    main_n = deck.device_on_gate(devices, "INN")
-    aux_p = deck.device_on_gate(devices, "TRIMP")
-    aux_n = deck.device_on_gate(devices, "TRIMN")
-    aux_tail = deck.tail_of(devices, aux_p.source, (aux_p, aux_n))
+    env = Environment()
+    bench = Bench(env)
 
-    figures = dc_figures(deck.run(dc_deck(env, (main_p, main_n, aux_p, aux_tail)), env.folder, "operating_points"))
+    # a higher differential current lowers INN and moves the decision toward OUT = 1
+    lows, highs = trip.bracket(bench.decide, len(CODES), -WINDOW_UA, WINDOW_UA, STEPS, rising=True)
+    trips = bracket_trips(bench.measured, lows, highs)
+    centres = [(low + high) / 2 for low, high in zip(lows, highs)]
+    at_trip = loop.Pulse(centres)
+    plus = loop.Pulse([centre + GAIN_STEP_UA for centre in centres])
+    minus = loop.Pulse([centre - GAIN_STEP_UA for centre in centres])
+    table = bench.simulate([at_trip, plus, minus])
 
-    runs = []
+    # a higher INP discharges drain_p faster, so the stage inverts and its gain is printed positive
+    gains = []
+    for amplifier in range(len(CODES)):
+        outputs, inputs = [], []
+        for pulse in (plus, minus):
+            start, stop = loop.sense_window(table, pulse.window, env.vdd)
+            fire = fire_instant(table, amplifier, start, stop, env.vdd)
+            outputs.append(drain_differential(table, amplifier, fire))
+            inputs.append(loop.differentials(table, pulse.window, env.vdd)[amplifier])
+        gains.append(-preamp_gain(outputs[0], outputs[1], inputs[0], inputs[1]))
 
-    def decide(values):
-        runs.append(values)
-        output = deck.run(trip_deck(env, values), env.folder, f"trip{len(runs):02d}")
-        return trip_decisions(output, len(CODES), env.vdd)
+    start, stop = loop.sense_window(table, at_trip.window, env.vdd)
+    main_margins, aux_margins = [], []
+    for amplifier in MARGIN_AMPLIFIERS:
+        fire = fire_instant(table, amplifier, start, stop, env.vdd)
+        main, aux = saturation_margins(table, amplifier, fire)
+        main_margins += main
+        aux_margins += aux
 
-    trips = dict(zip(CODES, trip.bisect(decide, len(CODES), -WINDOW, WINDOW, STEPS)))
-    figures["trim_range_mv"] = 1e3 * trim_range(trips[0], trips[31])
-    figures["offset_code16_mv"] = 1e3 * trips[16]
-
-    for name in ("trim_range_mv", "trim_step_mv", "attenuation", "offset_code16_mv",
-                 "drain_margin_mv", "aux_tail_vds_mv"):
-        value = figures[name]
+    trip_at = dict(zip(CODES, trips))
+    figures = {
+        "trim_range_mv": 1e3 * trim_range(trip_at[0], trip_at[31]),
+        "trim_step_mv": 1e3 * (trip_at[15] - trip_at[16]),
+        "preamp_gain": min(gains),
+        "main_margin_mv": 1e3 * min(main_margins),
+        "aux_margin_mv": 1e3 * min(aux_margins),
+        "tail_current_pct": tail_percent(table, start),
+        "offset_code16_mv": 1e3 * trip_at[16],
+    }
+    with open(env.folder / "sa_range_detail.txt", "w") as handle:
+        handle.write("code trip_mv gain\n")
+        for code, value, gain in zip(CODES, trips, gains):
+            handle.write(f"{code} {1e3 * value:.3f} {gain:.3f}\n")
+    for name, value in figures.items():
         if not math.isfinite(value):
-            raise MeasureError(f"{name} is not finite")
+            raise measure.MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
     return 0
 
@@ -197,6 +186,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (deck.DeckError, MeasureError, ValueError, OSError) as error:
+    except (loop.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"sa_range: {error}", file=sys.stderr)
         sys.exit(1)

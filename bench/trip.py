@@ -2,11 +2,17 @@ import math
 
 
 def bisect(decide, count, low, high, steps, rising=None):
+    """The midpoint of each comparator's last interval of bracket()."""
+    lows, highs = bracket(decide, count, low, high, steps, rising)
+    return [(a + b) / 2 for a, b in zip(lows, highs)]
+
+
+def bracket(decide, count, low, high, steps, rising=None):
     """Trip points of count comparators at once, by bisection on each.
 
     decide(values) runs one simulation with values[k] at comparator k and returns the list of its
     decisions (0 or 1). Every comparator must decide differently at low and at high. The result is
-    the midpoint of each comparator's last interval.
+    the ends of each comparator's last interval, as a list of lows and a list of highs.
 
     Where rising is given, the decision is known to be 1 at high (rising true) or at low, and the
     two end runs are skipped; a comparator whose search never left one end of the window then
@@ -39,7 +45,7 @@ def bisect(decide, count, low, high, steps, rising=None):
         for comparator, (a, b) in enumerate(zip(lows, highs)):
             if a == low or b == high:
                 raise ValueError(f"comparator {comparator} never left the end of {low} to {high}")
-    return [(a + b) / 2 for a, b in zip(lows, highs)]
+    return lows, highs
 
 
 def _checked(decisions, count):

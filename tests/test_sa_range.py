@@ -1,160 +1,118 @@
-import math
 import sys
 import unittest
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
+import macro_measure as measure  # noqa: E402
 import sa_range  # noqa: E402
-import sense_deck as deck  # noqa: E402
 
 VDD = 1.2
-TAP = 2.5e-3
+SAE = 1.0e-9
 
 
-def ladder_trims(step=2 * TAP):
-    return [(code - 15.5) * step for code in range(32)]
+def ramp(time, start, stop, low, high):
+    return low + (high - low) * np.clip((time - start) / (stop - start), 0.0, 1.0)
 
 
-def operating_points(trims, preamps, plus=(1.0, 1.002), minus=(1.002, 1.0), margin=None):
-    lines = ["Circuit: * sa_range operating points", "Doing analysis at TEMP = 27.000000"]
-    for code, (trim, preamp) in enumerate(zip(trims, preamps)):
-        lines.append(f"CODE {code} {0.9 + trim / 2} {0.9 - trim / 2} {1.05 + preamp / 2} {1.05 - preamp / 2}")
-    lines.append(f"PLUS {plus[0]} {plus[1]}")
-    lines.append(f"MINUS {minus[0]} {minus[1]}")
-    margin = margin or [1.05, 1.04, 1.2, 1.2, 0.33, 0.35, 0.49, 0.0]
-    lines.append("MARGIN " + " ".join(str(value) for value in margin))
-    return "\n".join(lines) + "\n"
+def range_table(fire=1.3e-9):
+    """Amplifier k's fire rises over 100 ps from fire + 10 ps * k; drain_p falls 0.4 V and drain_n 0.3 V
+    over 1 ns from SAE."""
+    time = np.linspace(0.0, 3e-9, 3001)
+    table = {"time": time, "v(vbn)": np.full_like(time, 0.4)}
+    for amplifier in range(4):
+        table[f"v(xsa{amplifier}.fire)"] = ramp(time, fire + 10e-12 * amplifier, fire + 10e-12 * amplifier + 100e-12, 0.0, VDD)
+        table[f"v(xsa{amplifier}.drain_p)"] = ramp(time, SAE, SAE + 1e-9, VDD, VDD - 0.4)
+        table[f"v(xsa{amplifier}.drain_n)"] = ramp(time, SAE, SAE + 1e-9, VDD, VDD - 0.3)
+        table[f"v(inp{amplifier})"] = np.full_like(time, 1.21)
+        table[f"v(inn{amplifier})"] = np.full_like(time, 1.20)
+        table[f"v(trimp{amplifier})"] = np.full_like(time, 0.95)
+        table[f"v(trimn{amplifier})"] = np.full_like(time, 0.85)
+        for device, vth in (("main_p", 0.40), ("main_n", 0.42), ("aux_p", 0.45), ("aux_n", 0.47)):
+            table[f"@n.xsa{amplifier}.xm{device}.nsg13_lv_nmos[vth]"] = np.full_like(time, vth)
+    table["@n.xsa1.xmtail_main.nsg13_lv_nmos[ids]"] = ramp(time, SAE, SAE + 200e-12, 0.0, 30e-6)
+    table["@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"] = np.where(time > SAE, 20e-6, 0.0)
+    return table
 
 
-class Decision(unittest.TestCase):
-    def test_out_high_is_one_and_out_b_high_is_zero(self):
-        self.assertEqual(sa_range.decision(1.19, 0.01, VDD), 1)
-        self.assertEqual(sa_range.decision(0.01, 1.19, VDD), 0)
+class TrimRangeTest(unittest.TestCase):
+    def test_smaller_end_in_both_orders(self):
+        self.assertAlmostEqual(sa_range.trim_range(0.036, -0.041), 0.036)
+        self.assertAlmostEqual(sa_range.trim_range(0.041, -0.036), 0.036)
 
-    def test_latch_still_regenerating_counts_by_its_sign(self):
-        self.assertEqual(sa_range.decision(0.51, 0.38, VDD), 1)
-        self.assertEqual(sa_range.decision(0.38, 0.51, VDD), 0)
-
-    def test_both_outputs_high_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.decision(1.19, 0.9, VDD)
-
-    def test_latch_still_in_reset_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.decision(0.004, 0.001, VDD)
-
-    def test_both_high_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.decision(1.19, 1.188, VDD)
-
-    def test_missing_sample_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.decision(math.nan, 1.19, VDD)
+    def test_reversed_trim_is_negative(self):
+        self.assertAlmostEqual(sa_range.trim_range(-0.036, 0.041), -0.041)
 
 
-class Attenuation(unittest.TestCase):
-    def test_known_ratio(self):
-        gain = sa_range.input_gain(-2e-3, 2e-3, 1e-3)
-        self.assertAlmostEqual(gain, -2.0)
-        atten = sa_range.attenuation(1.15e-3, -1.15e-3, -2.5e-3, 2.5e-3, gain)
-        self.assertAlmostEqual(atten, 0.23)
+class BracketTripsTest(unittest.TestCase):
+    def test_mean_of_bracket_ends(self):
+        measured = [{1.0: 0.010, 1.5: 0.014, 2.0: 0.019}, {-3.0: -0.030, -2.5: -0.024}]
+        trips = sa_range.bracket_trips(measured, [1.0, -3.0], [1.5, -2.5])
+        self.assertAlmostEqual(trips[0], 0.012)
+        self.assertAlmostEqual(trips[1], -0.027)
 
-    def test_reversed_trim_gives_negative_attenuation(self):
-        atten = sa_range.attenuation(-1.15e-3, 1.15e-3, -2.5e-3, 2.5e-3, -2.0)
-        self.assertAlmostEqual(atten, -0.23)
-
-    def test_dead_trim_or_step_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.attenuation(0.0, 1e-3, 2.5e-3, 2.5e-3, -2.0)
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.input_gain(1e-3, -1e-3, 0.0)
+    def test_unmeasured_end_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            sa_range.bracket_trips([{1.0: 0.01}], [1.0], [1.5])
 
 
-class Steps(unittest.TestCase):
-    def test_uniform_ladder(self):
-        found = sa_range.steps(ladder_trims(), 0.47)
-        self.assertEqual(len(found), 31)
-        for step in found:
-            self.assertAlmostEqual(step, 0.47 * 2 * TAP)
+class PreampTest(unittest.TestCase):
+    def test_fire_instant_is_the_half_supply_crossing(self):
+        table = range_table()
+        self.assertAlmostEqual(sa_range.fire_instant(table, 2, SAE, 2.5e-9, VDD), 1.37e-9, delta=2e-12)
 
-    def test_largest_step_found_early_or_late(self):
-        for wide in (3, 27):
-            trims = ladder_trims()
-            trims = trims[:wide + 1] + [trim + 2e-3 for trim in trims[wide + 1:]]
-            self.assertAlmostEqual(max(sa_range.steps(trims, 0.5)), 0.5 * (2 * TAP + 2e-3))
+    def test_no_fire_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            sa_range.fire_instant(range_table(fire=2.8e-9), 0, SAE, 2.5e-9, VDD)
 
-    def test_reversed_ladder_steps_are_negative(self):
-        self.assertLess(max(sa_range.steps(list(reversed(ladder_trims())), 0.47)), 0)
+    def test_drain_differential_at_fire(self):
+        # 350 ps into the 1 ns fall: drain_p down 140 mV, drain_n down 105 mV
+        value = sa_range.drain_differential(range_table(), 0, SAE + 350e-12)
+        self.assertAlmostEqual(value, -0.035, delta=1e-4)
 
-    def test_short_sweep_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.steps(ladder_trims()[:31], 0.47)
+    def test_gain_is_a_slope_either_way(self):
+        self.assertAlmostEqual(sa_range.preamp_gain(-0.030, 0.030, 0.010, -0.010), -3.0)
+        self.assertAlmostEqual(sa_range.preamp_gain(0.030, -0.030, -0.010, 0.010), -3.0)
 
-
-class Margins(unittest.TestCase):
-    def test_smaller_end_of_the_range_in_either_order(self):
-        self.assertAlmostEqual(sa_range.trim_range(33e-3, -31e-3), 31e-3)
-        self.assertAlmostEqual(sa_range.trim_range(31e-3, -33e-3), 31e-3)
-
-    def test_reversed_trim_prints_a_negative_range(self):
-        self.assertAlmostEqual(sa_range.trim_range(-33e-3, 33e-3), -33e-3)
-
-    def test_drain_margin_takes_the_worse_drain_in_either_order(self):
-        self.assertAlmostEqual(sa_range.drain_margin((1.10, 1.05), (1.2, 1.2), (0.3, 0.3)), 0.15)
-        self.assertAlmostEqual(sa_range.drain_margin((1.05, 1.10), (1.2, 1.2), (0.3, 0.3)), 0.15)
-        self.assertAlmostEqual(sa_range.drain_margin((1.10, 1.10), (1.2, 1.2), (0.35, 0.25)), 0.15)
+    def test_equal_inputs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            sa_range.preamp_gain(0.01, 0.02, 0.005, 0.005)
 
 
-class OperatingPoints(unittest.TestCase):
-    def test_figures_from_a_known_sweep(self):
-        trims = ladder_trims()
-        # the input gain is -2 (PLUS and MINUS), so the trim moves the preamplifier by -0.94 per volt
-        preamps = [-0.94 * trim for trim in trims]
-        figures = sa_range.dc_figures(operating_points(trims, preamps))
-        self.assertAlmostEqual(figures["attenuation"], 0.47, places=6)
-        self.assertAlmostEqual(figures["trim_step_mv"], 0.47 * 2 * TAP * 1e3, places=6)
-        self.assertAlmostEqual(figures["drain_margin_mv"], 180.0, places=6)
-        self.assertAlmostEqual(figures["aux_tail_vds_mv"], 490.0, places=6)
+class MarginTest(unittest.TestCase):
+    def test_known_margins(self):
+        # at 1.5 ns both drains are half-way down: drain_p 1.0 V, drain_n 1.05 V
+        main, aux = sa_range.saturation_margins(range_table(), 1, 1.5e-9)
+        self.assertAlmostEqual(main[0], 1.0 - (1.21 - 0.40), delta=1e-6)
+        self.assertAlmostEqual(main[1], 1.05 - (1.20 - 0.42), delta=1e-6)
+        self.assertAlmostEqual(aux[0], 1.0 - (0.95 - 0.45), delta=1e-6)
+        self.assertAlmostEqual(aux[1], 1.05 - (0.85 - 0.47), delta=1e-6)
 
-    def test_missing_code_fails(self):
-        trims = ladder_trims()
-        text = operating_points(trims, [-0.94 * trim for trim in trims])
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("CODE 7 "))
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.dc_figures(text)
+    def test_garbled_threshold_fails(self):
+        table = range_table()
+        table["@n.xsa1.xmaux_n.nsg13_lv_nmos[vth]"][:] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            sa_range.saturation_margins(table, 1, 1.5e-9)
 
-    def test_garbled_line_fails(self):
-        trims = ladder_trims()
-        text = operating_points(trims, [-0.94 * trim for trim in trims])
-        text = text.replace("PLUS 1.0 1.002", "PLUS 1.0 Note: Starting dynamic gmin stepping")
-        with self.assertRaises(deck.DeckError):
-            sa_range.dc_figures(text)
-
-    def test_missing_margin_fails(self):
-        trims = ladder_trims()
-        text = operating_points(trims, [-0.94 * trim for trim in trims])
-        text = "\n".join(line for line in text.splitlines() if not line.startswith("MARGIN"))
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.dc_figures(text)
+    def test_missing_vector_fails(self):
+        table = range_table()
+        del table["v(trimp3)"]
+        with self.assertRaises(measure.MeasureError):
+            sa_range.saturation_margins(table, 3, 1.5e-9)
 
 
-class TripRuns(unittest.TestCase):
-    def test_decisions_in_comparator_order(self):
-        text = "LATCH 0 1.19 0.0\nLATCH 1 0.0 1.19\nLATCH 2 1.18 0.01\n"
-        self.assertEqual(sa_range.trip_decisions(text, 3, VDD), [1, 0, 1])
+class TailTest(unittest.TestCase):
+    def test_half_way_up_the_ramp(self):
+        # 100 ps into a 200 ps ramp to 30 uA gives 15 uA against 20 uA settled
+        self.assertAlmostEqual(sa_range.tail_percent(range_table(), SAE), 75.0, delta=0.2)
 
-    def test_missing_comparator_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.trip_decisions("LATCH 0 1.19 0.0\nLATCH 2 1.18 0.01\n", 3, VDD)
-
-    def test_failed_measure_fails(self):
-        with self.assertRaises(deck.DeckError):
-            sa_range.trip_decisions("LATCH 0 $&sample_out0 0.0\n", 1, VDD)
-
-    def test_empty_output_fails(self):
-        with self.assertRaises(sa_range.MeasureError):
-            sa_range.trip_decisions("", 3, VDD)
+    def test_dead_reference_fails(self):
+        table = range_table()
+        table["@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"][:] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            sa_range.tail_percent(table, SAE)
 
 
 if __name__ == "__main__":

@@ -60,6 +60,13 @@ class BisectTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             trip.bisect(comparators(5.0), 1, -40.0, 40.0, 8, rising=False)
 
+    def test_bracket_gives_both_ends(self):
+        lows, highs = trip.bracket(comparators(-12.3, 4.0), 2, -40.0, 40.0, 10, rising=True)
+        for low, high, point in zip(lows, highs, (-12.3, 4.0)):
+            self.assertLess(low, point)
+            self.assertGreater(high, point)
+            self.assertAlmostEqual(high - low, 80 / 2**10)
+
     def test_bad_window_fails(self):
         with self.assertRaises(ValueError):
             trip.bisect(comparators(0.0), 1, 40.0, -40.0, 8)
