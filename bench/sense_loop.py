@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -9,65 +10,29 @@ BITS = 5
 RESET_CODE = 16
 PERIOD = 5e-9
 RELEASE = 10.25e-9  # RST_N rises 250 ps after the second edge
-CALIBRATION_STOP = 93e-9  # READY is due at the 16th edge after release, 90 ns
+CALIBRATION_STOP = 90.6e-9  # READY is due at the 16th edge after release, 90 ns
 EDGE = 30e-12
-SOURCE_RESISTOR = "rppd w=0.5u l=2u b=0 m=1"  # about 1 kohm into 25 fF of data line
+BENCH = Path(__file__).resolve().parent
+INCLUDES = ("sense_path.spice", "cell_current.spice")
 STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# TRIP PULSES
+# Precharge is on for PRECHARGE, then PCH_B and SAE_GO rise together, so the lines float for the
+# delay of sae_delay before SAE. The kick of the preamplifier's sources lifts the floating lines
+# some 130 mV above VDD at reset, and the precharge devices need about 1.2 ns to take it out. A
+# ladder needs 4 ns at ss_cold to settle on a new code.
+PRECHARGE = 1.2e-9
+SENSE = 0.9e-9
+SETTLE = 4.5e-9
+UNDECIDED = 0.05  # V between OUT and OUT_B
 
 
 class SimulationError(Exception):
     pass
 
 
-# SHARED PREFIX
-# ngspice draws mismatch per instance in netlist order, so both decks place these devices first
-# and in the same order; only then does a trip point measured at forced codes belong to the
-# amplifiers that the calibrator trimmed in the other deck.
-def shared_prefix():
-    """Sense path, code buffers and DOUT loads, identical in both decks and placed first."""
-    lines = ["xbias bias_en vbn vdd 0 sa_bias", "xsae_delay sae_go sae vdd 0 sae_delay"]
-    for amplifier in range(AMPLIFIERS):
-        bits = " ".join(f"code{BITS * amplifier + bit}" for bit in range(BITS))
-        lines.append(f"xdac{amplifier} vref bias_en cal_q {bits} trimp{amplifier} trimn{amplifier} vdd 0 trim_dac")
-    for amplifier in range(AMPLIFIERS):
-        lines.append(f"xsa{amplifier} inp{amplifier} inn{amplifier} trimp{amplifier} trimn{amplifier} vbn sae "
-                     f"out{amplifier} out_b{amplifier} vdd 0 sense_amp")
-    for bit in range(AMPLIFIERS * BITS):
-        lines.append(f"xbuf_code{bit} code{bit} a_code{bit} vdd 0 sg13g2_buf_1")
-    for amplifier in range(AMPLIFIERS):
-        lines += [
-            f"xout{amplifier} out{amplifier} out_b{amplifier} dout{amplifier} vdd 0 dout_latch",
-            f"xload{amplifier} load_q{amplifier} load_qn{amplifier} clk dout{amplifier} vbench vbench 0 sg13g2_dfrbp_1",
-            f"xwire{amplifier} dout{amplifier} 0 cparasitic c=10f",
-            f".ic v(xout{amplifier}.state)=0 v(xout{amplifier}.state_b)={{vdd}}",
-        ]
-    return lines
-
-
-def supplies():
-    return [
-        "vdd_sense vdd 0 {vdd}",
-        "vbench vbench 0 {vdd}",
-        "vref_bench vref_source 0 {vref}",
-        "xvref_r vref_source vref 0 rppd w=4u l=1u b=0 m=1",
-    ]
-
-
-def inputs(levels):
-    """Data lines driven through the source resistor; levels[k] = (INP, INN) PWL pairs in volts."""
-    lines = []
-    for amplifier, (positive, negative) in enumerate(levels):
-        for name, points in ((f"inp{amplifier}", positive), (f"inn{amplifier}", negative)):
-            lines += [
-                f"v{name} src_{name} 0 pwl({pwl(points)})",
-                f"x{name}_r src_{name} {name} 0 {SOURCE_RESISTOR}",
-                f"x{name}_wire {name} 0 cparasitic c=25f",
-            ]
-    return lines
-
-
 def pwl(points):
-    return " ".join(f"{time:.5e} {value:.6f}" for time, value in points)
+    return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
 
 
 def steps(changes, edge=EDGE):
@@ -78,62 +43,39 @@ def steps(changes, edge=EDGE):
     return points
 
 
-# CALIBRATION DECK
-def calibration_deck(header, netlist, root, vdd, forced_mv=(0.0,) * AMPLIFIERS):
-    """The loop calibrating with INP - INN = forced_mv at each amplifier, common mode at VDD."""
-    levels = []
-    for offset in forced_mv:
-        half = offset * 1e-3
-        levels.append(([(0.0, vdd + min(half, 0.0))], [(0.0, vdd - max(half, 0.0))]))
+def setup_text(header, netlist):
+    return "\n".join([f".include {header}", f".include {netlist}", f".include {STDCELLS}"]) + "\n"
+
+
+def cell_sources(currents):
+    """Bench current sources; currents maps a data line (inp0, inn3) to its (time, amperes) changes."""
+    return [f"icell_{line} cell_{line} 0 pwl({pwl(steps(changes))})" for line, changes in currents.items()]
+
+
+def line_currents(differential, common):
+    """INP and INN currents for a differential current; a positive one lowers INN, as OUT = 1 needs."""
+    return common + max(-differential, 0.0), common + max(differential, 0.0)
+
+
+# CALIBRATION
+def calibration_stimuli(vdd, root, forced_ua=(0.0,) * AMPLIFIERS):
     clock = [(0.0, 0.0)]
     edge = PERIOD
     while edge < CALIBRATION_STOP:
         clock += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + PERIOD / 2 - EDGE / 2, vdd),
                   (edge + PERIOD / 2 + EDGE / 2, 0.0)]
         edge += PERIOD
-    decision_nodes = " ".join(f"d_decision{k}" for k in reversed(range(AMPLIFIERS)))
-    code_digital = " ".join(f"d_code{k}" for k in reversed(range(AMPLIFIERS * BITS)))
-    code_analog = " ".join(f"a_code{k}" for k in reversed(range(AMPLIFIERS * BITS)))
-    douts = " ".join(f"dout{k}" for k in reversed(range(AMPLIFIERS)))
+    currents = {}
+    for amplifier, forced in enumerate(forced_ua):
+        positive, negative = line_currents(forced * 1e-6, 0.0)
+        currents[f"inp{amplifier}"] = [(0.0, positive)]
+        currents[f"inn{amplifier}"] = [(0.0, negative)]
     lines = [
-        "* sense path calibrating through the calibrator",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        *shared_prefix(),
-        "",
-        "* CONTROL PATH",
-        "xreg_cal cal clk cal_q vdd 0 input_reg",
-        ".ic v(xreg_cal.master)={vdd} v(xreg_cal.master_b)=0 v(xreg_cal.slave)=0 v(xreg_cal.slave_b)={vdd}",
-        "xbuf_cal cal a_cal vdd 0 sg13g2_buf_1",
-        "xclock clk 0 0 cal_q 0 sae pch_b wlen wden sae_go bias_en vdd 0 clock_gen",
-        "",
-        "* CALIBRATOR",
-        f"acal_in [{douts} rst_n clk] [{decision_nodes} d_rst_n d_clk] calibrator_in",
-        f"acalibrator [{decision_nodes} d_rst_n d_clk] [d_ready d_cal {code_digital}] calibrator",
-        f"acal_out [d_ready d_cal {code_digital}] [a_ready a_cal {code_analog}] calibrator_out",
-        "xbuf_ready ready a_ready vdd 0 sg13g2_buf_1",
-        ".model calibrator_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p",
-        ".model calibrator_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p",
-        f".model calibrator d_cosim simulation=\"{root}/build/cosim/calibrator_cosim.so\" delay=20p",
-        "",
-        "* BENCH",
-        *supplies(),
-        *inputs(levels),
         f"vs_clk src_clk 0 pwl({pwl(clock)})",
-        "xdrive_clk clk src_clk vbench 0 sg13g2_buf_4",
         f"vs_rst_n src_rst_n 0 pwl({pwl(steps([(0.0, 0.0), (RELEASE, vdd)]))})",
-        "xdrive_rst_n rst_n src_rst_n vbench 0 sg13g2_buf_1",
-        "",
-        ".control",
-        "save time clk rst_n ready " + " ".join(f"code{k}" for k in range(AMPLIFIERS * BITS)),
-        f"tran 20p {CALIBRATION_STOP:.4e} 0 100p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata calibration.txt v(clk) v(rst_n) v(ready) "
-        + " ".join(f"v(code{k})" for k in range(AMPLIFIERS * BITS)),
-        ".endc",
-        ".end",
+        f".model calibrator d_cosim simulation=\"{root}/build/cosim/calibrator_cosim.so\" delay=20p",
+        *cell_sources(currents),
+        f".tran 20p {CALIBRATION_STOP:.4e} 0 100p",
     ]
     return "\n".join(lines) + "\n"
 
@@ -156,76 +98,46 @@ def found_codes(table, vdd):
     return codes
 
 
-# TRIP DECK
-# One input sits at the pulse's common-mode level and the other is lowered, as in a read. The
-# latch needs about 1 ns of SAE low to reset, and a ladder needs 4 ns at ss_cold to settle on a
-# new code.
-READ_DROP = 0.060
-SETTLE = 4.5e-9
-
-
+# TRIP RUNS
 class Pulse:
-    def __init__(self, change, rise, fall, drop, differentials_mv):
-        self.change, self.rise, self.fall, self.drop = change, rise, fall, drop
-        self.differentials_mv = list(differentials_mv)
+    """One sense pulse; differentials_ua[k] is amplifier k's differential current, common_ua is on every line."""
 
-    @property
-    def window(self):
-        return (self.rise, self.fall)
+    def __init__(self, differentials_ua, common_ua=0.0):
+        self.differentials_ua = list(differentials_ua)
+        self.common_ua = common_ua
+        self.window = None
 
 
-def trip_deck(header, netlist, vdd, codes, pulses, stop, table="trip.txt", nodeset=None):
-    """Sense pulses at forced codes; codes is a list of (time, code of each amplifier)."""
-    levels = []
-    for amplifier in range(AMPLIFIERS):
-        positive, negative = [], []
-        for pulse in pulses:
-            top = vdd - pulse.drop
-            value = pulse.differentials_mv[amplifier] * 1e-3
-            positive.append((pulse.change, top + min(value, 0.0)))
-            negative.append((pulse.change, top - max(value, 0.0)))
-        levels.append((steps(positive), steps(negative)))
+def trip_stimuli(vdd, segments):
+    """Sense pulses in segments of (codes of each amplifier, pulses); sets each pulse's window.
 
+    The codes of a later segment change at the end of the last pulse before it, and its first
+    pulse waits for the ladders to settle.
+    """
     sense = [(0.0, 0.0)]
-    for pulse in pulses:
-        sense += [(pulse.rise, 0.0), (pulse.rise + EDGE, vdd), (pulse.fall, vdd), (pulse.fall + EDGE, 0.0)]
-
-    lines = [
-        "* sense path at forced codes",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {STDCELLS}",
-        *shared_prefix(),
-        "",
-        "* BENCH",
-        *supplies(),
-        *inputs(levels),
-    ]
-    if nodeset:
-        lines.append(f".include {nodeset}")
+    codes = []
+    currents = {f"{side}{amplifier}": [] for amplifier in range(AMPLIFIERS) for side in ("inp", "inn")}
+    time = 0.0
+    for index, (segment_codes, pulses) in enumerate(segments):
+        codes.append((time, segment_codes))
+        if index:
+            time += SETTLE - PRECHARGE
+        for pulse in pulses:
+            for amplifier, differential in enumerate(pulse.differentials_ua):
+                positive, negative = line_currents(differential * 1e-6, pulse.common_ua * 1e-6)
+                currents[f"inp{amplifier}"].append((time, positive))
+                currents[f"inn{amplifier}"].append((time, negative))
+            rise = time + PRECHARGE
+            time = rise + SENSE
+            pulse.window = (rise, time + 1.0e-9)
+            sense += [(rise, 0.0), (rise + EDGE, vdd), (time, vdd), (time + EDGE, 0.0)]
+    lines = [f"vs_sae_go src_sae_go 0 pwl({pwl(sense)})", f"vs_pch src_pch 0 pwl({pwl(sense)})"]
     for amplifier in range(AMPLIFIERS):
         for bit in range(BITS):
-            index = BITS * amplifier + bit
-            changes = [(time, vdd * ((code[amplifier] >> bit) & 1)) for time, code in codes]
-            lines.append(f"vs_code{index} a_code{index} 0 pwl({pwl(steps(changes))})")
-    lines += [
-        "vs_enable src_enable 0 {vdd}",
-        "xdrive_enable bias_en src_enable vbench 0 sg13g2_buf_1",
-        "vs_cal src_cal 0 0",
-        "xdrive_cal cal_q src_cal vbench 0 sg13g2_buf_1",
-        f"vs_sae_go src_sae_go 0 pwl({pwl(sense)})",
-        "xdrive_sae_go sae_go src_sae_go vbench 0 sg13g2_buf_1",
-        "vs_clk clk 0 0",
-        "",
-        ".control",
-        "save time sae " + " ".join(f"out{k} out_b{k}" for k in range(AMPLIFIERS)),
-        f"tran 5p {stop:.4e} 0 50p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {table} v(sae) " + " ".join(f"v(out{k}) v(out_b{k})" for k in range(AMPLIFIERS)),
-        ".endc",
-        ".end",
-    ]
+            changes = [(start, vdd * ((code[amplifier] >> bit) & 1)) for start, code in codes]
+            lines.append(f"vs_code{BITS * amplifier + bit} a_code{BITS * amplifier + bit} 0 pwl({pwl(steps(changes))})")
+    lines += cell_sources(currents)
+    lines.append(f".tran 5p {time + 1.0e-9:.4e} 0 50p")
     return "\n".join(lines) + "\n"
 
 
@@ -243,6 +155,24 @@ def sense_window(table, pulse, vdd):
     return start, stop
 
 
+def differentials(table, pulse, vdd):
+    """INP - INN of each amplifier at SAE's 50 % rise, in volts."""
+    time = measure.column(table, "time")
+    start, _ = sense_window(table, pulse, vdd)
+    return [measure.value_at(time, measure.column(table, f"v(inp{amplifier})"), start)
+            - measure.value_at(time, measure.column(table, f"v(inn{amplifier})"), start)
+            for amplifier in range(AMPLIFIERS)]
+
+
+def common_modes(table, pulse, vdd):
+    """Mean of INP and INN of each amplifier at SAE's 50 % rise, in volts."""
+    time = measure.column(table, "time")
+    start, _ = sense_window(table, pulse, vdd)
+    return [(measure.value_at(time, measure.column(table, f"v(inp{amplifier})"), start)
+             + measure.value_at(time, measure.column(table, f"v(inn{amplifier})"), start)) / 2
+            for amplifier in range(AMPLIFIERS)]
+
+
 def decisions(table, pulse, vdd):
     """Each amplifier's decision just before SAE falls: 1 where OUT is above OUT_B."""
     time = measure.column(table, "time")
@@ -251,6 +181,9 @@ def decisions(table, pulse, vdd):
     for amplifier in range(AMPLIFIERS):
         out = measure.value_at(time, measure.column(table, f"v(out{amplifier})"), stop - 20e-12)
         out_b = measure.value_at(time, measure.column(table, f"v(out_b{amplifier})"), stop - 20e-12)
+        # near its trip point the latch may still be regenerating at ss_cold, so it counts by its sign
+        if abs(out - out_b) < UNDECIDED or max(out, out_b) < vdd / 2:
+            raise measure.MeasureError(f"amplifier {amplifier} undecided, OUT {out:.3f} V, OUT_B {out_b:.3f} V")
         result.append(int(out > out_b))
     return result
 
@@ -275,49 +208,23 @@ def resolve_times(table, pulse, expected, vdd):
     return result
 
 
-# OPERATING POINT
-# Every trip run starts from nearly the same operating point, which takes ngspice some 700
-# iterations of gmin stepping to find; a nodeset from one operating point takes about 40.
-def operating_point_deck(deck_text, dump="op.txt"):
-    """The same deck with its control block replaced by an operating point and a dump of it."""
-    head = deck_text[:deck_text.index(".control")]
-    return head + f".control\nop\nprint all > {dump}\n.endc\n.end\n"
-
-
-def nodeset_lines(path):
-    """.nodeset lines for every plain node voltage of a 'print all' dump."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    lines = []
-    for row in text.splitlines():
-        words = row.split()
-        if len(words) != 3 or words[1] != "=":
-            continue
-        name, value = words[0], words[2]
-        if "#" in name or name.startswith("@"):
-            continue
-        if name.startswith("v(") and name.endswith(")"):
-            name = name[2:-1]
-        try:
-            float(value)
-        except ValueError:
-            raise measure.MeasureError(f"{path}: {name} has no number") from None
-        lines.append(f".nodeset v({name})={value}")
-    if not lines:
-        raise measure.MeasureError(f"{path} holds no node voltages")
-    return lines
-
-
 # RUNS
-def run(deck_text, folder, name):
-    """Run one deck in folder; a simulation that stops or reports an error raises."""
+def run(deck, stimuli, folder, name, header, netlist, table):
+    """Run a deck of bench/ in folder with its stimuli; a simulation that stops or reports an error raises.
+
+    The deck and its includes are copied beside the stimuli so that its relative includes resolve,
+    and the run's deck, stimuli and table are kept under the run's name.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+    (folder / "setup.spice").write_text(setup_text(header, netlist))
+    for include in INCLUDES:
+        shutil.copyfile(BENCH / include, folder / include)
+    (folder / "stimuli.spice").write_text(stimuli)
+    shutil.copyfile(folder / "stimuli.spice", folder / f"{name}.stimuli")
+    shutil.copyfile(BENCH / deck, folder / f"{name}.sp")
+    (folder / table).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                             env=dict(os.environ))
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
@@ -325,9 +232,8 @@ def run(deck_text, folder, name):
               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
               or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or failed:
-        raise SimulationError(f"{deck} failed: " + (failed[0] if failed else f"exit {result.returncode}"))
-    return log
-
-
-def load(folder, name):
-    return measure.load_table(Path(folder) / name)
+        raise SimulationError(f"{folder / name}.sp failed: " + (failed[0] if failed else f"exit {result.returncode}"))
+    if not (folder / table).is_file():
+        raise SimulationError(f"{folder / name}.sp wrote no {table}")
+    shutil.move(folder / table, folder / f"{name}.txt")
+    return measure.load_table(folder / f"{name}.txt")

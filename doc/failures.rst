@@ -140,3 +140,13 @@ Tools and flow
   not the kit's standard cells, so the sense-path decks include the kit's cell netlist
   themselves.
 
+
+sa_range undecided at ss_cold
+-----------------------------
+
+The first run of the reworked sa_range at ss_cold stopped with "amplifier 0 undecided, OUT 0.604 V,
+OUT_B 0.868 V". Near its trip point the latch was still regenerating when the decision was read,
+20 ps before SAE fell, and the bench then required one output below and one above VDD/2. The
+decision now counts by the sign of OUT - OUT_B wherever the two differ by 50 mV or more, and an
+amplifier whose outputs are closer, or both low, still fails the run. The ss_cold run has not
+been repeated with this change yet.

@@ -4,6 +4,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
@@ -11,6 +13,7 @@ import macro_measure as measure  # noqa: E402
 import sense_loop as loop  # noqa: E402
 
 FORCED_MV = (20.0, 20.0, -20.0, -20.0)
+FORCED_UA = (3.0, 3.0, -3.0, -3.0)  # cell currents that give at least the forced differential at SAE
 HIGHEST_FOR_POSITIVE = 8
 LOWEST_FOR_NEGATIVE = 23
 CELLS = ("sense_amp", "sa_bias", "trim_dac", "dout_latch", "input_reg", "clock_gen", "sae_delay")
@@ -63,9 +66,27 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def check(codes):
-    """Names of the amplifiers whose code went the wrong way for its forced offset."""
+def forced_differentials(table, vdd):
+    """Median INP - INN of each amplifier at SAE's 50 % rises after reset release, in mV."""
+    time = measure.column(table, "time")
+    rises = measure.crossings(time, measure.column(table, "v(sae)"), vdd / 2, True)
+    rises = rises[rises > loop.RELEASE]
+    if len(rises) < 10:
+        raise measure.MeasureError(f"SAE fired {len(rises)} times after reset release")
+    result = []
+    for amplifier in range(loop.AMPLIFIERS):
+        values = [measure.value_at(time, measure.column(table, f"v(inp{amplifier})"), at)
+                  - measure.value_at(time, measure.column(table, f"v(inn{amplifier})"), at) for at in rises]
+        result.append(1e3 * float(np.median(values)))
+    return result
+
+
+def check(codes, forced=FORCED_MV):
+    """Names of the amplifiers whose code went the wrong way for its forced offset, or whose forcing fell short."""
     misses = []
+    for amplifier, (wanted, reached) in enumerate(zip(FORCED_MV, forced)):
+        if wanted * reached <= 0 or abs(reached) < abs(wanted):
+            misses.append(f"amplifier {amplifier} saw {reached:+.1f} mV at SAE, not {wanted:+.0f} mV or beyond")
     for amplifier, (forced, code) in enumerate(zip(FORCED_MV, codes)):
         if forced > 0 and code > HIGHEST_FOR_POSITIVE or forced < 0 and code < LOWEST_FOR_NEGATIVE:
             misses.append(f"amplifier {amplifier} ({forced:+.0f} mV) ended at code {code}")
@@ -76,18 +97,20 @@ def run_corner(name, corner):
     folder = ROOT / "build" / "calibration_force" / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
-    deck = loop.calibration_deck(header(corner, folder), netlist(folder), ROOT, corner["vdd"], FORCED_MV)
-    loop.run(deck, folder, "calibration")
-    return loop.found_codes(loop.load(folder, "calibration.txt"), corner["vdd"])
+    stimuli = loop.calibration_stimuli(corner["vdd"], ROOT, FORCED_UA)
+    table = loop.run("sense_calibration.sp", stimuli, folder, "calibration", header(corner, folder), netlist(folder),
+                     "calibration.txt")
+    return loop.found_codes(table, corner["vdd"]), forced_differentials(table, corner["vdd"])
 
 
 def outcome(name, corner):
     try:
-        codes = run_corner(name, corner)
+        codes, forced = run_corner(name, corner)
     except (loop.SimulationError, measure.MeasureError) as error:
         return f"{name}: {error}", True
-    misses = check(codes)
-    return f"{name}: codes {codes} for forced {list(FORCED_MV)} mV: {'; '.join(misses) or 'as expected'}", bool(misses)
+    misses = check(codes, forced)
+    reached = ", ".join(f"{value:+.1f}" for value in forced)
+    return f"{name}: codes {codes} for {reached} mV at SAE: {'; '.join(misses) or 'as expected'}", bool(misses)
 
 
 def main(names):

@@ -118,40 +118,47 @@ class StepsTest(unittest.TestCase):
         self.assertTrue(all(b[0] > a[0] for a, b in zip(points, points[1:])))
 
 
-class DeckTest(unittest.TestCase):
-    def pulses(self, differentials):
-        return [loop.Pulse(0.0, 1e-9, 2e-9, 0.0, differentials),
-                loop.Pulse(2.2e-9, 3e-9, 4e-9, loop.READ_DROP, differentials)]
+class StimuliTest(unittest.TestCase):
+    def test_positive_differential_lowers_inn(self):
+        self.assertEqual(loop.line_currents(2e-6, 0.0), (0.0, 2e-6))
+        self.assertEqual(loop.line_currents(-2e-6, 0.0), (2e-6, 0.0))
+        for value, expected in zip(loop.line_currents(2e-6, 5e-6), (5e-6, 7e-6)):
+            self.assertAlmostEqual(value, expected, delta=1e-12)
 
-    def test_trip_deck_lowers_the_right_input(self):
-        deck = loop.trip_deck("h", "n", VDD, [(0.0, [16] * 4)], self.pulses([10, -10, 0, 0]), 4.1e-9)
-        lines = deck.splitlines()
-        positive = next(line for line in lines if line.startswith("vinp0 "))
-        negative = next(line for line in lines if line.startswith("vinn0 "))
-        self.assertIn("0.00000e+00 1.200000", positive)
-        self.assertIn("0.00000e+00 1.190000", negative)
-        self.assertIn("1.140000", positive)  # 60 mV lower common mode in the second pulse
-        self.assertIn("1.130000", negative)
-        positive = next(line for line in lines if line.startswith("vinp1 "))
-        self.assertIn("0.00000e+00 1.190000", positive)
-
-    def test_code_bits_follow_schedule(self):
-        deck = loop.trip_deck("h", "n", VDD, [(0.0, [1, 0, 0, 0]), (2e-9, [16, 0, 0, 0])],
-                              self.pulses([0] * 4), 4.1e-9)
-        lines = deck.splitlines()
+    def test_codes_and_windows_follow_segments(self):
+        first, second = loop.Pulse([1.0, -1.0, 0.0, 0.0]), loop.Pulse([0.0] * 4, 6.5)
+        third = loop.Pulse([0.0] * 4)
+        text = loop.trip_stimuli(VDD, [([1, 0, 0, 0], [first, second]), ([16, 0, 0, 0], [third])])
+        lines = text.splitlines()
         low_bit = next(line for line in lines if line.startswith("vs_code0 "))
         high_bit = next(line for line in lines if line.startswith("vs_code4 "))
-        self.assertTrue(low_bit.endswith("0.000000)") and "0.00000e+00 1.200000" in low_bit)
-        self.assertTrue(high_bit.endswith("1.200000)") and "0.00000e+00 0.000000" in high_bit)
+        self.assertIn("0.00000e+00 1.2 ", low_bit)
+        self.assertTrue(low_bit.endswith(" 0)"))
+        self.assertIn("0.00000e+00 0 ", high_bit)
+        self.assertTrue(high_bit.endswith(" 1.2)"))
+        self.assertAlmostEqual(first.window[0], loop.PRECHARGE)
+        self.assertAlmostEqual(second.window[0] - first.window[0], loop.PRECHARGE + loop.SENSE)
+        self.assertAlmostEqual(third.window[0] - second.window[0], loop.SETTLE + loop.SENSE)
+        negative = next(line for line in lines if line.startswith("icell_inn0 "))
+        positive = next(line for line in lines if line.startswith("icell_inp1 "))
+        self.assertIn("0.00000e+00 1e-06 ", negative)
+        self.assertIn("0.00000e+00 1e-06 ", positive)
+        self.assertIn("6.5e-06", negative)
 
-    def test_decks_share_the_device_prefix(self):
-        calibration = loop.calibration_deck("h", "n", "/r", VDD).splitlines()
-        forced = loop.trip_deck("h", "n", VDD, [(0.0, [16] * 4)], self.pulses([0] * 4), 4.1e-9).splitlines()
-        prefix = loop.shared_prefix()
-        self.assertEqual(calibration[4:4 + len(prefix)], prefix)
-        self.assertEqual(forced[4:4 + len(prefix)], prefix)
-        devices = [line for line in calibration[4 + len(prefix):] if line[:1].lower() in "xm"]
-        self.assertFalse(any(re.match(r"x(sa\d|dac\d|bias) ", line) for line in devices))
+    def test_differentials_at_sae(self):
+        vectors = sense_table([1.4e-9] * 4, [None] * 4)
+        time = vectors["time"]
+        for amplifier in range(loop.AMPLIFIERS):
+            vectors[f"v(inp{amplifier})"] = np.full_like(time, VDD)
+            vectors[f"v(inn{amplifier})"] = VDD - 1e-3 * (amplifier + 1) * time / 1e-9
+        found = loop.differentials(vectors, (1e-9, 2e-9), VDD)
+        for amplifier, value in enumerate(found):
+            self.assertAlmostEqual(value, 1.3e-3 * (amplifier + 1), delta=2e-6)
+
+    def test_missing_line_fails(self):
+        vectors = sense_table([1.4e-9] * 4, [None] * 4)
+        with self.assertRaises(measure.MeasureError):
+            loop.differentials(vectors, (1e-9, 2e-9), VDD)
 
 
 class ForcedCheckTest(unittest.TestCase):
@@ -164,36 +171,24 @@ class ForcedCheckTest(unittest.TestCase):
     def test_limits_are_inclusive_and_tight(self):
         self.assertEqual(len(calibration_force.check([9, 8, 22, 23])), 2)
 
+    def test_weak_or_reversed_forcing_fails(self):
+        self.assertEqual(len(calibration_force.check([8, 3, 23, 30], [19.0, 25.0, -20.0, -31.0])), 1)
+        self.assertEqual(len(calibration_force.check([8, 3, 23, 30], [-25.0, 25.0, 25.0, -25.0])), 2)
+
+    def test_forced_differential_from_the_waveform(self):
+        time = np.linspace(0.0, 60e-9, 60001)
+        phase = np.mod(time, loop.PERIOD)
+        vectors = {"time": time, "v(sae)": np.where((phase > 1e-9) & (phase < 2e-9), VDD, 0.0)}
+        for amplifier, wanted in enumerate((0.025, 0.021, -0.022, -0.030)):
+            vectors[f"v(inp{amplifier})"] = np.full_like(time, VDD) + min(wanted, 0.0)
+            vectors[f"v(inn{amplifier})"] = np.full_like(time, VDD) - max(wanted, 0.0)
+        found = calibration_force.forced_differentials(vectors, VDD)
+        for value, wanted in zip(found, (25.0, 21.0, -22.0, -30.0)):
+            self.assertAlmostEqual(value, wanted, delta=1e-6)
+        vectors["v(sae)"][:] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            calibration_force.forced_differentials(vectors, VDD)
+
 
 if __name__ == "__main__":
     unittest.main()
-
-
-class OperatingPointTest(unittest.TestCase):
-    def test_nodeset_from_dump(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "op.txt"
-            path.write_text("a_code0 = 0.0000000000e+00\nxsa0.drain_p = 1.1450000000e+00\n"
-                            "vinp0#branch = -6.1e-12\n@n.xsa0.nmain[gm] = 1e-4\nv(sae) = 1.2e-03\n")
-            lines = loop.nodeset_lines(path)
-        self.assertEqual(lines, [".nodeset v(a_code0)=0.0000000000e+00", ".nodeset v(xsa0.drain_p)=1.1450000000e+00",
-                                 ".nodeset v(sae)=1.2e-03"])
-
-    def test_garbled_dump_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder) / "op.txt"
-            path.write_text("xsa0.drain_p = volts\n")
-            with self.assertRaises(measure.MeasureError):
-                loop.nodeset_lines(path)
-            path.write_text("no voltages here\n")
-            with self.assertRaises(measure.MeasureError):
-                loop.nodeset_lines(path)
-            with self.assertRaises(measure.MeasureError):
-                loop.nodeset_lines(Path(folder) / "missing.txt")
-
-    def test_operating_point_deck_replaces_control(self):
-        deck = loop.trip_deck("h", "n", VDD, [(0.0, [16] * 4)], [loop.Pulse(0.0, 1e-9, 2e-9, 0.0, [0] * 4)], 3e-9)
-        text = loop.operating_point_deck(deck)
-        self.assertNotIn("tran ", text)
-        self.assertIn(".control\nop\nprint all > op.txt\n.endc\n.end\n", text)
-        self.assertEqual(text.count(".control"), 1)
