@@ -60,7 +60,8 @@ xout_ref out_ref out_b_ref dout_ref vdd 0 dout_latch
 save time sae vbn inp0 inn0 out0 out_b0 trimp0 trimn0 inp1 inn1 out1 out_b1 trimp1 trimn1 inp2 inn2
 + out2 out_b2 trimp2 trimn2 inp3 inn3 out3 out_b3 trimp3 trimn3 xsa0.fire xsa0.drain_p xsa0.drain_n
 + xsa1.fire xsa1.drain_p xsa1.drain_n xsa2.fire xsa2.drain_p xsa2.drain_n xsa3.fire xsa3.drain_p
-+ xsa3.drain_n @n.xsa0.xmmain_p.nsg13_lv_nmos[vth] @n.xsa0.xmmain_n.nsg13_lv_nmos[vth]
++ xsa3.drain_n xsa0.lat_p xsa0.lat_n xsa1.lat_p xsa1.lat_n xsa2.lat_p xsa2.lat_n xsa3.lat_p xsa3.lat_n
++ @n.xsa0.xmmain_p.nsg13_lv_nmos[vth] @n.xsa0.xmmain_n.nsg13_lv_nmos[vth]
 + @n.xsa0.xmaux_p.nsg13_lv_nmos[vth] @n.xsa0.xmaux_n.nsg13_lv_nmos[vth]
 + @n.xsa1.xmmain_p.nsg13_lv_nmos[vth] @n.xsa1.xmmain_n.nsg13_lv_nmos[vth]
 + @n.xsa1.xmaux_p.nsg13_lv_nmos[vth] @n.xsa1.xmaux_n.nsg13_lv_nmos[vth]
@@ -74,7 +75,8 @@ wrdata range.txt v(sae) v(vbn) v(inp0) v(inn0) v(out0) v(out_b0) v(trimp0) v(tri
 + v(out1) v(out_b1) v(trimp1) v(trimn1) v(inp2) v(inn2) v(out2) v(out_b2) v(trimp2) v(trimn2) v(inp3)
 + v(inn3) v(out3) v(out_b3) v(trimp3) v(trimn3) v(xsa0.fire) v(xsa0.drain_p) v(xsa0.drain_n)
 + v(xsa1.fire) v(xsa1.drain_p) v(xsa1.drain_n) v(xsa2.fire) v(xsa2.drain_p) v(xsa2.drain_n)
-+ v(xsa3.fire) v(xsa3.drain_p) v(xsa3.drain_n) @n.xsa0.xmmain_p.nsg13_lv_nmos[vth]
++ v(xsa3.fire) v(xsa3.drain_p) v(xsa3.drain_n) v(xsa0.lat_p) v(xsa0.lat_n) v(xsa1.lat_p) v(xsa1.lat_n)
++ v(xsa2.lat_p) v(xsa2.lat_n) v(xsa3.lat_p) v(xsa3.lat_n) @n.xsa0.xmmain_p.nsg13_lv_nmos[vth]
 + @n.xsa0.xmmain_n.nsg13_lv_nmos[vth] @n.xsa0.xmaux_p.nsg13_lv_nmos[vth]
 + @n.xsa0.xmaux_n.nsg13_lv_nmos[vth] @n.xsa1.xmmain_p.nsg13_lv_nmos[vth]
 + @n.xsa1.xmmain_n.nsg13_lv_nmos[vth] @n.xsa1.xmaux_p.nsg13_lv_nmos[vth]

@@ -1,4 +1,5 @@
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -6,13 +7,23 @@ import macro_measure as measure
 import sense_loop as loop
 import trip
 
-# SEARCH
-# Differential cell currents in uA, about 9 mV each at tt. The searches at the found code sit
-# within a few steps of zero; the one at the reset code spans the untrimmed offset.
-WINDOWS_UA = (3.0, 3.0, 12.0)  # found code at VDD, found code at the read level, reset code
-READ_COMMON_UA = 6.5  # both lines about 60 mV lower at SAE, as in a read
-STEPS = 8
+# SEARCHES
+# Every run tries two differentials a search, for all four amplifiers at once; the trip point is
+# interpolated on the latch imbalance between the nearest pulses that decide apart. At the found
+# codes a trip point beyond +-16 mV prints the window edge, which fails the 4 mV row anyway.
+READ_COMMON_UA = 6.5  # both lines about 60 mV lower at SAE at tt, as in a read
+SEARCHES = {
+    # name: (common current in uA, first and window edge, spacing, tolerance, in mV; clipped)
+    "vdd": (0.0, 4.0, 16.0, 0.5, 1.0, True),
+    "read": (READ_COMMON_UA, 4.0, 16.0, 0.5, 1.0, True),
+    "reset": (0.0, 120.0, 200.0, 2.0, 4.0, False),
+}
+FOUND = ("vdd", "read")
+LINEAR_LIMIT = 0.15  # V of latch imbalance up to which it scales with the input
+PRIOR_MV_PER_UA = 9.0  # tt; each amplifier's own slope is fitted once it has two points
+MAX_RUNS = 5
 RESOLVE_MV = 8.0
+RESOLVE_SLACK_MV = 1.0  # a resolve pulse further off its target is repeated in the next run
 
 
 def environment():
@@ -29,6 +40,30 @@ def environment():
         raise SystemExit("sa_trim: SIGNOFF_VDD is not a number")
 
 
+def child_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CURRENT TO DIFFERENTIAL
+def current_for(points, target):
+    """Differential cell current in uA that should give target volts, from (uA, volts) points so far."""
+    currents = sorted({current for current, _ in points})
+    if len(currents) < 2:
+        if not points:
+            return target * 1e3 / PRIOR_MV_PER_UA
+        current, reached = points[-1]
+        return current + (target - reached) * 1e3 / PRIOR_MV_PER_UA
+    mean_x = sum(current for current, _ in points) / len(points)
+    mean_y = sum(value for _, value in points) / len(points)
+    spread = sum((current - mean_x) ** 2 for current, _ in points)
+    slope = sum((current - mean_x) * (value - mean_y) for current, value in points) / spread
+    if not slope > 0:
+        raise measure.MeasureError("the differential at SAE does not rise with the cell current")
+    return mean_x + (target - mean_y) / slope
+
+
+# CALIBRATION
 def calibrate(setting, root):
     stimuli = loop.calibration_stimuli(setting["vdd"], root)
     table = loop.run("sense_calibration.sp", stimuli, setting["folder"], "calibration", setting["header"],
@@ -36,93 +71,145 @@ def calibrate(setting, root):
     return loop.found_codes(table, setting["vdd"])
 
 
-def slopes(measured):
-    """Differential per unit of search value of each comparator, by a least-squares line through its points."""
-    result = []
-    for comparator, points in enumerate(measured):
-        if len(points) < 2:
-            raise measure.MeasureError(f"comparator {comparator} has fewer than two points")
-        values = list(points)
-        mean_x = sum(values) / len(values)
-        mean_y = sum(points.values()) / len(values)
-        spread = sum((x - mean_x) ** 2 for x in values)
-        if spread == 0:
-            raise measure.MeasureError(f"comparator {comparator} was tried at one value only")
-        slope = sum((x - mean_x) * (points[x] - mean_y) for x in values) / spread
-        if not slope > 0:
-            raise measure.MeasureError(f"comparator {comparator}: the differential does not rise with the current")
-        result.append(slope)
-    return result
+# TRIP RUNS
+class Bench:
+    def __init__(self, setting, codes):
+        self.setting = setting
+        self.codes = codes
+        self.searches = {}
+        for name, (_, first, window, delta, tolerance, clipped) in SEARCHES.items():
+            self.searches[name] = [trip.Search(first * 1e-3, window * 1e-3, delta * 1e-3, tolerance * 1e-3, LINEAR_LIMIT,
+                                               clipped) for _ in range(loop.AMPLIFIERS)]
+        self.points = {name: [[] for _ in range(loop.AMPLIFIERS)] for name in SEARCHES}
+        self.resolve = None
+        self.reached = None
+        self.seconds = []
+
+    def pending(self, name):
+        return [not search.done() for search in self.searches[name]]
+
+    def finished(self):
+        return self.resolve is not None and not any(any(self.pending(name)) for name in SEARCHES)
+
+    def search_pulses(self, name):
+        common = SEARCHES[name][0]
+        targets = []
+        for search in self.searches[name]:
+            if search.done():
+                # kept clear of the trip point so that it cannot hang, and not recorded
+                centre = search.estimate()
+                targets.append([centre - search.first, centre + search.first])
+            else:
+                targets.append(search.targets())
+        return [loop.Pulse([current_for(self.points[name][amplifier], targets[amplifier][index])
+                            for amplifier in range(loop.AMPLIFIERS)], common) for index in range(2)]
+
+    def resolve_pulses(self):
+        return [loop.Pulse([current_for(self.points["vdd"][amplifier], sign * RESOLVE_MV * 1e-3)
+                            for amplifier in range(loop.AMPLIFIERS)]) for sign in (1, -1)]
+
+    def record(self, name, pulse, table, active):
+        vdd = self.setting["vdd"]
+        reached = loop.differentials(table, pulse.window, vdd)
+        traces = loop.latch_traces(table, pulse.window, vdd)
+        for amplifier in range(loop.AMPLIFIERS):
+            self.points[name][amplifier].append((pulse.differentials_ua[amplifier], reached[amplifier]))
+            if not active[amplifier]:
+                continue
+            final = traces[amplifier][-1]
+            if abs(final) < loop.DECIDED:
+                raise measure.MeasureError(f"amplifier {amplifier} undecided, latch imbalance {final:.3g} V")
+            self.searches[name][amplifier].add(trip.Point(reached[amplifier], traces[amplifier], int(final > 0)))
+
+    def run(self, index):
+        found, reset, jobs = [], [], []
+        for name in SEARCHES:
+            active = self.pending(name)
+            if not any(active):
+                continue
+            pulses = self.search_pulses(name)
+            (reset if name == "reset" else found).extend(pulses)
+            jobs += [(name, pulse, active) for pulse in pulses]
+        # the resolve pulses need a fitted slope, so they wait for the second run
+        resolving = self.resolve is None and index > 0
+        if resolving:
+            resolve = self.resolve_pulses()
+            found.extend(resolve)
+        segments = []
+        if found:
+            segments.append((self.codes, found))
+        if reset:
+            segments.append(([loop.RESET_CODE] * loop.AMPLIFIERS, reset))
+        stimuli = loop.trip_stimuli(self.setting["vdd"], segments)
+
+        before = child_seconds()
+        table = loop.run("sense_trip.sp", stimuli, self.setting["folder"], f"trip{index}", self.setting["header"],
+                         self.setting["netlist"], "trip.txt")
+        self.seconds.append((f"trip{index}", child_seconds() - before, len(found) + len(reset), len(segments) > 1))
+
+        for name, pulse, active in jobs:
+            self.record(name, pulse, table, active)
+        if resolving:
+            self.measure_resolve(table, resolve)
+
+    def measure_resolve(self, table, pulses):
+        vdd = self.setting["vdd"]
+        reached = [loop.differentials(table, pulse.window, vdd) for pulse in pulses]
+        for amplifier in range(loop.AMPLIFIERS):
+            self.points["vdd"][amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
+                                              for pulse, values in zip(pulses, reached)]
+        off = [abs(abs(value) - RESOLVE_MV * 1e-3) for values in reached for value in values]
+        if max(off) > RESOLVE_SLACK_MV * 1e-3:
+            return
+        rising = loop.resolve_times(table, pulses[0].window, [1] * loop.AMPLIFIERS, vdd)
+        falling = loop.resolve_times(table, pulses[1].window, [-1] * loop.AMPLIFIERS, vdd)
+        self.resolve = max(rising + falling)
+        self.reached = reached
+
+    def trip_points(self):
+        return {name: [search.value() for search in group] for name, group in self.searches.items()}
 
 
-def trip_points(setting, codes):
-    """Trip points at the found codes at both common modes, and at the reset code, in volts."""
-    count = len(WINDOWS_UA) * loop.AMPLIFIERS
-    measured = [{} for _ in range(count)]
-    runs = []
-
-    def decide(fractions):
-        currents = [[window * fractions[loop.AMPLIFIERS * search + amplifier] for amplifier in range(loop.AMPLIFIERS)]
-                    for search, window in enumerate(WINDOWS_UA)]
-        pulses = [loop.Pulse(currents[0]), loop.Pulse(currents[1], READ_COMMON_UA), loop.Pulse(currents[2])]
-        segments = [(codes, pulses[:2]), ([loop.RESET_CODE] * loop.AMPLIFIERS, pulses[2:])]
-        stimuli = loop.trip_stimuli(setting["vdd"], segments)
-        name = f"trip{len(runs)}"
-        runs.append(name)
-        table = loop.run("sense_trip.sp", stimuli, setting["folder"], name, setting["header"], setting["netlist"],
-                         "trip.txt")
-        result = []
-        for search, pulse in enumerate(pulses):
-            found = loop.differentials(table, pulse.window, setting["vdd"])
-            for amplifier, differential in enumerate(found):
-                measured[loop.AMPLIFIERS * search + amplifier][fractions[loop.AMPLIFIERS * search + amplifier]] = differential
-            result += loop.decisions(table, pulse.window, setting["vdd"])
-        return result
-
-    # a higher differential current lowers INN and moves the decision toward OUT = 1
-    lows, highs = trip.bracket(decide, count, -1.0, 1.0, STEPS, rising=True)
-    found = [(points[low] + points[high]) / 2 for points, low, high in zip(measured, lows, highs)]
-    per_ua = [slope / WINDOWS_UA[comparator // loop.AMPLIFIERS] for comparator, slope in enumerate(slopes(measured))]
-    return [found[loop.AMPLIFIERS * search:loop.AMPLIFIERS * (search + 1)] for search in range(len(WINDOWS_UA))], \
-        per_ua[:loop.AMPLIFIERS], [(low + high) / 2 * WINDOWS_UA[0] for low, high in zip(lows, highs)][:loop.AMPLIFIERS]
+def residual(trips):
+    return max(abs(value) for name in FOUND for value in trips[name])
 
 
-def resolve(setting, codes, per_ua, centres_ua):
-    """Worst resolve time of +8 mV and -8 mV at the found codes, with the differentials reached."""
-    step = [RESOLVE_MV * 1e-3 / slope for slope in per_ua]
-    pulses = [loop.Pulse([centre + delta for centre, delta in zip(centres_ua, step)]),
-              loop.Pulse([centre - delta for centre, delta in zip(centres_ua, step)])]
-    stimuli = loop.trip_stimuli(setting["vdd"], [(codes, pulses)])
-    table = loop.run("sense_trip.sp", stimuli, setting["folder"], "resolve", setting["header"], setting["netlist"],
-                     "trip.txt")
-    rising = loop.resolve_times(table, pulses[0].window, [1] * loop.AMPLIFIERS, setting["vdd"])
-    falling = loop.resolve_times(table, pulses[1].window, [-1] * loop.AMPLIFIERS, setting["vdd"])
-    reached = loop.differentials(table, pulses[0].window, setting["vdd"]) + \
-        loop.differentials(table, pulses[1].window, setting["vdd"])
-    return max(rising + falling), reached
+def write_detail(folder, codes, trips, reached, seconds):
+    with open(folder / "sa_trim_detail.txt", "w") as handle:
+        handle.write("amplifier code untrimmed_mv residual_vdd_mv residual_read_mv resolve_plus_mv resolve_minus_mv\n")
+        for amplifier in range(loop.AMPLIFIERS):
+            handle.write(f"{amplifier} {codes[amplifier]} {1e3 * trips['reset'][amplifier]:.3f} "
+                         f"{1e3 * trips['vdd'][amplifier]:.3f} {1e3 * trips['read'][amplifier]:.3f} "
+                         f"{1e3 * reached[0][amplifier]:.2f} {1e3 * reached[1][amplifier]:.2f}\n")
+    with open(folder / "sa_trim_cpu.txt", "w") as handle:
+        handle.write("run cpu_s pulses code_change\n")
+        for name, spent, pulses, change in seconds:
+            handle.write(f"{name} {spent:.1f} {pulses} {int(change)}\n")
 
 
 def main():
     setting = environment()
     root = Path.cwd()
     try:
+        before = child_seconds()
         codes = calibrate(setting, root)
-        (at_vdd, at_read, untrimmed), per_ua, centres = trip_points(setting, codes)
-        resolve_s, reached = resolve(setting, codes, per_ua, centres)
-    except (loop.SimulationError, measure.MeasureError, ValueError) as error:
+        calibration = ("calibration", child_seconds() - before, 0, False)
+        bench = Bench(setting, codes)
+        for index in range(MAX_RUNS):
+            if bench.finished():
+                break
+            bench.run(index)
+        if not bench.finished():
+            raise measure.MeasureError(f"the searches were not done after {MAX_RUNS} runs")
+        trips = bench.trip_points()
+    except (loop.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"sa_trim: {error}", file=sys.stderr)
         return 1
 
-    residual = max(abs(value) for value in at_vdd + at_read)
-    with open(setting["folder"] / "sa_trim_detail.txt", "w") as handle:
-        handle.write("amplifier code untrimmed_mv residual_vdd_mv residual_read_mv mv_per_ua resolve_plus_mv resolve_minus_mv\n")
-        for amplifier in range(loop.AMPLIFIERS):
-            handle.write(f"{amplifier} {codes[amplifier]} {1e3 * untrimmed[amplifier]:.3f} {1e3 * at_vdd[amplifier]:.3f} "
-                         f"{1e3 * at_read[amplifier]:.3f} {1e3 * per_ua[amplifier]:.3f} "
-                         f"{1e3 * reached[amplifier]:.2f} {1e3 * reached[loop.AMPLIFIERS + amplifier]:.2f}\n")
-    print(f"untrimmed_offset_mv = {1e3 * untrimmed[0]:.3f}")
-    print(f"residual_offset_mv = {1e3 * residual:.3f}")
-    print(f"resolve_ps = {resolve_s * 1e12:.1f}")
+    write_detail(setting["folder"], codes, trips, bench.reached, [calibration] + bench.seconds)
+    print(f"untrimmed_offset_mv = {1e3 * trips['reset'][0]:.3f}")
+    print(f"residual_offset_mv = {1e3 * residual(trips):.3f}")
+    print(f"resolve_ps = {bench.resolve * 1e12:.1f}")
     return 0
 
 

@@ -3,14 +3,19 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 import macro_measure as measure
 
 AMPLIFIERS = 4
 BITS = 5
 RESET_CODE = 16
 PERIOD = 5e-9
-RELEASE = 10.25e-9  # RST_N rises 250 ps after the second edge
-CALIBRATION_STOP = 90.6e-9  # READY is due at the 16th edge after release, 90 ns
+FIRST_EDGE = 1e-9
+RELEASE = 1.25e-9  # RST_N rises 250 ps after the first edge
+WAKE_EDGES = 6  # synchroniser and wake cycles, code 16 throughout
+WAKE_PERIOD = 2.5e-9
+TRIAL_EDGES = 10  # two a bit; READY rises at the last
 EDGE = 30e-12
 BENCH = Path(__file__).resolve().parent
 INCLUDES = ("sense_path.spice", "cell_current.spice")
@@ -18,13 +23,15 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.r
 
 # TRIP PULSES
 # Precharge is on for PRECHARGE, then PCH_B and SAE_GO rise together, so the lines float for the
-# delay of sae_delay before SAE. The kick of the preamplifier's sources lifts the floating lines
-# some 130 mV above VDD at reset, and the precharge devices need about 1.2 ns to take it out. A
-# ladder needs 4 ns at ss_cold to settle on a new code.
-PRECHARGE = 1.2e-9
+# delay of sae_delay before SAE. SAE falls up to 750 ps after SAE_GO (ss_cold), and its reset kick
+# lifts the lines up to 130 mV above VDD with a time constant of about 200 ps at tt, so precharge
+# lasts 1.6 ns beyond the latest SAE fall to bring every pulse back to the DC start of the first.
+# A ladder needs 4 ns at ss_cold to settle on a new code.
+PRECHARGE = 2.4e-9
 SENSE = 0.9e-9
 SETTLE = 4.5e-9
-UNDECIDED = 0.05  # V between OUT and OUT_B
+TRACE_STEP = 5e-12
+DECIDED = 1e-6  # V of latch imbalance below which a sign means nothing
 
 
 class SimulationError(Exception):
@@ -58,13 +65,28 @@ def line_currents(differential, common):
 
 
 # CALIBRATION
+def calibration_edges():
+    """Rising CLK edges: one before reset release, the wake edges, then the trials at the macro's period.
+
+    The run starts from an operating point with bias and ladders settled at code 16, so the wake
+    edges, whose decisions the calibrator ignores, come at a shorter period. The last wake edge
+    is a whole period before the first trial edge, so the first trial sees a normal cycle.
+    """
+    wake = [FIRST_EDGE + index * WAKE_PERIOD for index in range(WAKE_EDGES + 1)]
+    return wake + [wake[-1] + index * PERIOD for index in range(1, TRIAL_EDGES + 1)]
+
+
+def calibration_stop():
+    return calibration_edges()[-1] + 0.6e-9
+
+
 def calibration_stimuli(vdd, root, forced_ua=(0.0,) * AMPLIFIERS):
     clock = [(0.0, 0.0)]
-    edge = PERIOD
-    while edge < CALIBRATION_STOP:
-        clock += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + PERIOD / 2 - EDGE / 2, vdd),
-                  (edge + PERIOD / 2 + EDGE / 2, 0.0)]
-        edge += PERIOD
+    edges = calibration_edges()
+    for edge, following in zip(edges, edges[1:] + [edges[-1] + PERIOD]):
+        high = min(PERIOD, following - edge) / 2
+        clock += [(edge - EDGE / 2, 0.0), (edge + EDGE / 2, vdd), (edge + high - EDGE / 2, vdd),
+                  (edge + high + EDGE / 2, 0.0)]
     currents = {}
     for amplifier, forced in enumerate(forced_ua):
         positive, negative = line_currents(forced * 1e-6, 0.0)
@@ -75,7 +97,7 @@ def calibration_stimuli(vdd, root, forced_ua=(0.0,) * AMPLIFIERS):
         f"vs_rst_n src_rst_n 0 pwl({pwl(steps([(0.0, 0.0), (RELEASE, vdd)]))})",
         f".model calibrator d_cosim simulation=\"{root}/build/cosim/calibrator_cosim.so\" delay=20p",
         *cell_sources(currents),
-        f".tran 20p {CALIBRATION_STOP:.4e} 0 100p",
+        f".tran 20p {calibration_stop():.4e} 0 100p",
     ]
     return "\n".join(lines) + "\n"
 
@@ -173,18 +195,37 @@ def common_modes(table, pulse, vdd):
             for amplifier in range(AMPLIFIERS)]
 
 
-def decisions(table, pulse, vdd):
-    """Each amplifier's decision just before SAE falls: 1 where OUT is above OUT_B."""
+def latch_traces(table, pulse, vdd):
+    """lat_n - lat_p of each amplifier from its fire instant to 20 ps before SAE falls, every TRACE_STEP.
+
+    A positive imbalance drives OUT high.
+    """
     time = measure.column(table, "time")
-    _, stop = sense_window(table, pulse, vdd)
-    result = []
+    start, stop = sense_window(table, pulse, vdd)
+    traces = []
     for amplifier in range(AMPLIFIERS):
-        out = measure.value_at(time, measure.column(table, f"v(out{amplifier})"), stop - 20e-12)
-        out_b = measure.value_at(time, measure.column(table, f"v(out_b{amplifier})"), stop - 20e-12)
-        # near its trip point the latch may still be regenerating at ss_cold, so it counts by its sign
-        if abs(out - out_b) < UNDECIDED or max(out, out_b) < vdd / 2:
-            raise measure.MeasureError(f"amplifier {amplifier} undecided, OUT {out:.3f} V, OUT_B {out_b:.3f} V")
-        result.append(int(out > out_b))
+        fire = measure.first_crossing(time, measure.column(table, f"v(xsa{amplifier}.fire)"), vdd / 2, True, start, stop)
+        if fire is None:
+            raise measure.MeasureError(f"amplifier {amplifier} never fired between {start:.4g} and {stop:.4g} s")
+        grid = np.arange(fire, stop - 20e-12, TRACE_STEP)
+        if len(grid) < 2:
+            raise measure.MeasureError(f"amplifier {amplifier} fired too late to be read")
+        imbalance = measure.column(table, f"v(xsa{amplifier}.lat_n)") - measure.column(table, f"v(xsa{amplifier}.lat_p)")
+        traces.append(np.interp(grid, time, imbalance))
+    return traces
+
+
+def decisions(table, pulse, vdd):
+    """Each amplifier's decision just before SAE falls: 1 where the latch drives OUT high.
+
+    The latch imbalance is read rather than OUT, because near its trip point a latch may still
+    be regenerating when SAE falls at ss_cold.
+    """
+    result = []
+    for amplifier, trace in enumerate(latch_traces(table, pulse, vdd)):
+        if abs(trace[-1]) < DECIDED:
+            raise measure.MeasureError(f"amplifier {amplifier} undecided, latch imbalance {trace[-1]:.3g} V")
+        result.append(int(trace[-1] > 0))
     return result
 
 

@@ -49,9 +49,14 @@ xbuf_code19 code19 a_code19 vdd 0 sg13g2_buf_1
 
 .control
 save time sae inp0 inn0 inp1 inn1 inp2 inn2 inp3 inn3 out0 out_b0 out1 out_b1 out2 out_b2 out3 out_b3
++ xsa0.fire xsa0.lat_p xsa0.lat_n xsa1.fire xsa1.lat_p xsa1.lat_n xsa2.fire xsa2.lat_p xsa2.lat_n
++ xsa3.fire xsa3.lat_p xsa3.lat_n
 run
 set wr_singlescale
 set wr_vecnames
-wrdata trip.txt v(sae) v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(out0) v(out_b0) v(out1) v(out_b1) v(out2) v(out_b2) v(out3) v(out_b3)
+wrdata trip.txt v(sae) v(inp0) v(inn0) v(inp1) v(inn1) v(inp2) v(inn2) v(inp3) v(inn3) v(out0) v(out_b0)
++ v(out1) v(out_b1) v(out2) v(out_b2) v(out3) v(out_b3) v(xsa0.fire) v(xsa0.lat_p) v(xsa0.lat_n)
++ v(xsa1.fire) v(xsa1.lat_p) v(xsa1.lat_n) v(xsa2.fire) v(xsa2.lat_p) v(xsa2.lat_n) v(xsa3.fire)
++ v(xsa3.lat_p) v(xsa3.lat_n)
 .endc
 .end

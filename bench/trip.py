@@ -56,3 +56,119 @@ def _checked(decisions, count):
         if decision not in (0, 1):
             raise ValueError(f"decision {decision!r} is neither 0 nor 1")
     return decisions
+
+
+# INTERPOLATED SEARCH
+EDGE_REACH = 1.1  # aim past the window edge, since the differential reached is known only afterwards
+
+
+class Point:
+    """One pulse of one comparator: differential at sense enable, latch imbalance trace, decision."""
+
+    def __init__(self, differential, trace, decision):
+        if decision not in (0, 1):
+            raise ValueError(f"decision {decision!r} is neither 0 nor 1")
+        if len(trace) < 2:
+            raise ValueError("a latch trace needs at least two samples")
+        self.differential = differential
+        self.trace = trace
+        self.decision = decision
+
+
+def crossing(low, high, limit):
+    """Differential at which the latch imbalance crosses zero between a 0 point and a 1 point.
+
+    Both traces are read at the latest common instant at which neither exceeds limit, since a
+    latch offset weighs less the longer the latch has regenerated, and a saturated trace no longer
+    scales with its input. The result is kept inside the two points.
+    """
+    count = min(len(low.trace), len(high.trace))
+    below = [abs(a) <= limit and abs(b) <= limit for a, b in zip(low.trace[:count], high.trace[:count])]
+    index = max((k for k, inside in enumerate(below) if inside), default=0)
+    y_low, y_high = low.trace[index], high.trace[index]
+    if y_high <= y_low:
+        return (low.differential + high.differential) / 2
+    value = low.differential - y_low * (high.differential - low.differential) / (y_high - y_low)
+    return min(max(value, low.differential), high.differential)
+
+
+class Search:
+    """Trip point of one comparator whose decision rises with the differential, over several runs.
+
+    Each run tries two differentials: the first run either side of zero, later runs either side
+    of the interpolated trip point, spaced by a sixteenth of the bracket or by delta. The search
+    is done once the bracket is no wider than tolerance, or, where clipped, once the trip point is
+    known to lie beyond the window edge, which is then its value.
+    """
+
+    def __init__(self, first, window, delta, tolerance, limit, clipped):
+        self.first = first
+        self.window = window
+        self.delta = delta
+        self.tolerance = tolerance
+        self.limit = limit
+        self.clipped = clipped
+        self.points = []
+
+    def add(self, point):
+        self.points.append(point)
+        self.bracket()
+
+    def bracket(self):
+        zeros = [point for point in self.points if point.decision == 0]
+        ones = [point for point in self.points if point.decision == 1]
+        low = max(zeros, key=lambda point: point.differential, default=None)
+        high = min(ones, key=lambda point: point.differential, default=None)
+        if low is not None and high is not None and low.differential >= high.differential:
+            raise ValueError(f"decision 0 at {low.differential:.6g} lies above decision 1 at {high.differential:.6g}")
+        return low, high
+
+    def beyond(self):
+        """+1 or -1 where the trip point is known to lie beyond that window edge, else 0."""
+        low, high = self.bracket()
+        if high is None and low is not None and low.differential >= self.window:
+            return 1
+        if low is None and high is not None and high.differential <= -self.window:
+            return -1
+        return 0
+
+    def done(self):
+        low, high = self.bracket()
+        if low is not None and high is not None:
+            return high.differential - low.differential <= self.tolerance
+        return self.clipped and self.beyond() != 0
+
+    def value(self):
+        low, high = self.bracket()
+        if low is not None and high is not None:
+            if high.differential - low.differential > self.tolerance:
+                raise ValueError("the search is not done")
+            return crossing(low, high, self.limit)
+        if self.clipped and self.beyond():
+            return self.beyond() * self.window
+        raise ValueError("the search never found a trip point")
+
+    def estimate(self):
+        low, high = self.bracket()
+        if low is not None and high is not None:
+            return crossing(low, high, self.limit)
+        return 0.0
+
+    def targets(self):
+        """The two differentials of the next run."""
+        if not self.points:
+            return [-self.first, self.first]
+        low, high = self.bracket()
+        if low is None or high is None:
+            # every decision alike: the window edge on that side and half-way to it
+            side = high or low
+            edge = -self.window if low is None else self.window
+            if (edge - side.differential) * edge <= 0:
+                raise ValueError(f"no trip point within +-{self.window:.6g}")
+            return [(side.differential + edge) / 2, EDGE_REACH * edge]
+        width = high.differential - low.differential
+        centre = crossing(low, high, self.limit)
+        spacing = max(self.delta, width / 16)
+        margin = width / 8
+        return [min(max(centre - spacing, low.differential + margin), high.differential - margin),
+                max(min(centre + spacing, high.differential - margin), low.differential + margin)]

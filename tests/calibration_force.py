@@ -13,7 +13,7 @@ import macro_measure as measure  # noqa: E402
 import sense_loop as loop  # noqa: E402
 
 FORCED_MV = (20.0, 20.0, -20.0, -20.0)
-FORCED_UA = (3.0, 3.0, -3.0, -3.0)  # cell currents that give at least the forced differential at SAE
+FORCED_UA = (4.0, 4.0, -4.0, -4.0)  # 3 uA gave only 17.5 mV at ff_hot
 HIGHEST_FOR_POSITIVE = 8
 LOWEST_FOR_NEGATIVE = 23
 CELLS = ("sense_amp", "sa_bias", "trim_dac", "dout_latch", "input_reg", "clock_gen", "sae_delay")

@@ -31,9 +31,13 @@ def code_table(codes, ready=VDD):
 DELAY = 0.3e-9  # sae_delay between the bench's sense-enable source and SAE
 
 
+FIRE = 0.2e-9  # SAE to fire
+
+
 def sense_table(out_rise, out_b_rise, pulse=(1e-9, 2e-9)):
     """SAE over the pulse, late by DELAY; amplifier k's OUT (or OUT_B) ramps to VDD over 100 ps
-    from its given time and falls with SAE."""
+    from its given time and falls with SAE. Each latch node is the complement of its output, and
+    fire rises FIRE after SAE."""
     time = np.linspace(0.0, 3e-9, 3001)
     rise, fall = pulse
     high = (time >= rise + DELAY) & (time < fall + DELAY)
@@ -44,6 +48,9 @@ def sense_table(out_rise, out_b_rise, pulse=(1e-9, 2e-9)):
                 vectors[name] = np.zeros_like(time)
             else:
                 vectors[name] = np.clip((time - start) / 100e-12, 0.0, 1.0) * VDD * (time < fall + DELAY)
+        vectors[f"v(xsa{amplifier}.lat_p)"] = VDD - vectors[f"v(out{amplifier})"]
+        vectors[f"v(xsa{amplifier}.lat_n)"] = VDD - vectors[f"v(out_b{amplifier})"]
+        vectors[f"v(xsa{amplifier}.fire)"] = np.where((time >= rise + DELAY + FIRE) & (time < fall + DELAY), VDD, 0.0)
     return vectors
 
 
@@ -86,6 +93,40 @@ class DecisionTest(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             loop.decisions(vectors, (2.5e-9, 2.9e-9), VDD)
 
+    def test_decision_follows_the_latch_not_the_output(self):
+        # amplifier 2's outputs are still low, but its latch has begun to tip
+        vectors = sense_table([1.4e-9, None, None, None], [None, 1.4e-9, None, 1.4e-9])
+        vectors["v(xsa2.lat_p)"] = np.full_like(vectors["time"], VDD - 0.002)
+        self.assertEqual(loop.decisions(vectors, (1e-9, 2e-9), VDD), [1, 0, 1, 0])
+        vectors["v(xsa2.lat_p)"] = np.full_like(vectors["time"], VDD + 0.002)
+        self.assertEqual(loop.decisions(vectors, (1e-9, 2e-9), VDD), [1, 0, 0, 0])
+
+    def test_balanced_latch_fails(self):
+        vectors = sense_table([1.4e-9, None, 1.4e-9, None], [None, 1.4e-9, None, None])
+        with self.assertRaises(measure.MeasureError):
+            loop.decisions(vectors, (1e-9, 2e-9), VDD)
+
+    def test_missing_latch_node_fails(self):
+        vectors = sense_table([1.4e-9] * 4, [None] * 4)
+        del vectors["v(xsa3.lat_n)"]
+        with self.assertRaises(measure.MeasureError):
+            loop.decisions(vectors, (1e-9, 2e-9), VDD)
+
+    def test_no_fire_fails(self):
+        vectors = sense_table([1.4e-9] * 4, [None] * 4)
+        vectors["v(xsa1.fire)"][:] = 0.0
+        with self.assertRaises(measure.MeasureError):
+            loop.latch_traces(vectors, (1e-9, 2e-9), VDD)
+
+    def test_trace_starts_at_fire(self):
+        # fire at 1.5 ns, SAE falls at 2.3 ns: OUT of amplifier 0 ramps from 1.55 ns
+        vectors = sense_table([1.55e-9, None, None, None], [None, 1.5e-9, None, None])
+        traces = loop.latch_traces(vectors, (1e-9, 2e-9), VDD)
+        self.assertAlmostEqual(len(traces[0]), (2.28e-9 - 1.5e-9) / loop.TRACE_STEP, delta=1.01)
+        self.assertAlmostEqual(traces[0][0], 0.0, delta=1e-9)
+        self.assertAlmostEqual(traces[0][20], 0.5 * VDD, delta=0.02)
+        self.assertAlmostEqual(traces[1][20], -VDD, delta=0.02)
+
 
 class ResolveTest(unittest.TestCase):
     def test_known_times_both_signs(self):
@@ -106,6 +147,33 @@ class ResolveTest(unittest.TestCase):
         vectors = sense_table([None] * 4, [None] * 4)
         for value in loop.resolve_times(vectors, (1e-9, 2e-9), [1, 1, -1, -1], VDD):
             self.assertAlmostEqual(value, 1e-9, delta=2e-12)
+
+
+class CalibrationClockTest(unittest.TestCase):
+    def test_sixteen_edges_after_release(self):
+        edges = loop.calibration_edges()
+        after = [edge for edge in edges if edge > loop.RELEASE]
+        self.assertEqual(len(after), 16)
+        self.assertLess(edges[0], loop.RELEASE)
+        self.assertGreater(loop.calibration_stop(), edges[-1])
+
+    def test_trial_cycles_at_the_macro_period(self):
+        edges = [edge for edge in loop.calibration_edges() if edge > loop.RELEASE]
+        periods = [b - a for a, b in zip(edges, edges[1:])]
+        for period in periods[:loop.WAKE_EDGES - 1]:
+            self.assertAlmostEqual(period, loop.WAKE_PERIOD)
+        for period in periods[loop.WAKE_EDGES - 1:]:
+            self.assertAlmostEqual(period, loop.PERIOD)
+
+    def test_clock_source_rises_at_each_edge(self):
+        text = loop.calibration_stimuli(VDD, Path("/project"))
+        clock = next(line for line in text.splitlines() if line.startswith("vs_clk "))
+        values = [float(field) for field in clock[clock.index("(") + 1:clock.index(")")].split()]
+        time, level = np.array(values[0::2]), np.array(values[1::2])
+        rises = measure.crossings(time, level, VDD / 2, True)
+        self.assertEqual(len(rises), len(loop.calibration_edges()))
+        for found, edge in zip(rises, loop.calibration_edges()):
+            self.assertAlmostEqual(found, edge, delta=1e-15)
 
 
 class StepsTest(unittest.TestCase):

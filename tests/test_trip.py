@@ -6,6 +6,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import trip  # noqa: E402
 
+import numpy as np  # noqa: E402
+
+GRID = np.arange(0.0, 600e-12, 5e-12)
+
+
+def latch(differential, trip_point, gain=2.0, offset=0.005, tau=50e-12, rail=1.2):
+    """Imbalance of a linear latch with its own offset: zero at the end exactly at trip_point."""
+    return np.clip(gain * (differential - trip_point) * np.exp(GRID / tau) - offset, -rail, rail)
+
+
+def point(differential, trip_point, **model):
+    trace = latch(differential, trip_point, **model)
+    return trip.Point(differential, trace, int(trace[-1] > 0))
+
+
+def search_for(trip_point, first=4e-3, window=16e-3, clipped=True, runs=6, **model):
+    search = trip.Search(first, window, 0.5e-3, 1e-3, 0.15, clipped)
+    for run in range(runs):
+        if search.done():
+            return search, run
+        for target in search.targets():
+            search.add(point(target, trip_point, **model))
+    return search, runs
+
 
 def comparators(*trips, falling=False):
     def decide(values):
@@ -72,6 +96,69 @@ class BisectTest(unittest.TestCase):
             trip.bisect(comparators(0.0), 1, 40.0, -40.0, 8)
         with self.assertRaises(ValueError):
             trip.bisect(comparators(0.0), 1, -40.0, 40.0, 0)
+
+
+class CrossingTest(unittest.TestCase):
+    def test_exact_without_latch_offset(self):
+        found = trip.crossing(point(-4e-3, 1.3e-3, offset=0.0), point(4e-3, 1.3e-3, offset=0.0), 0.15)
+        self.assertAlmostEqual(found, 1.3e-3, delta=1e-6)
+
+    def test_latch_offset_weighs_little_on_a_near_pair(self):
+        found = trip.crossing(point(0.5e-3, 1.3e-3), point(2.0e-3, 1.3e-3), 0.15)
+        self.assertAlmostEqual(found, 1.3e-3, delta=0.05e-3)
+
+    def test_saturated_traces_stay_inside(self):
+        found = trip.crossing(point(-100e-3, 90e-3), point(100e-3, 90e-3), 0.15)
+        self.assertGreaterEqual(found, -100e-3)
+        self.assertLessEqual(found, 100e-3)
+
+
+class SearchTest(unittest.TestCase):
+    def test_known_trip_points_either_sign(self):
+        for trip_point in (2.7e-3, -2.7e-3, 0.2e-3, -9.5e-3):
+            search, runs = search_for(trip_point)
+            self.assertTrue(search.done())
+            self.assertAlmostEqual(search.value(), trip_point, delta=0.05e-3)
+            self.assertLessEqual(runs, 4)
+
+    def test_calibrated_trip_point_takes_two_runs(self):
+        search, runs = search_for(1.1e-3)
+        self.assertEqual(runs, 2)
+
+    def test_wide_window_trip_point(self):
+        search, _ = search_for(-47.0e-3, first=120e-3, window=200e-3, clipped=False)
+        self.assertAlmostEqual(search.value(), -47.0e-3, delta=0.2e-3)
+
+    def test_beyond_the_edge_prints_the_edge(self):
+        search, _ = search_for(30e-3)
+        self.assertEqual(search.value(), 16e-3)
+        search, _ = search_for(-30e-3)
+        self.assertEqual(search.value(), -16e-3)
+
+    def test_beyond_an_unclipped_window_fails(self):
+        with self.assertRaises(ValueError):
+            search_for(250e-3, first=120e-3, window=200e-3, clipped=False)
+
+    def test_unfinished_search_has_no_value(self):
+        search = trip.Search(4e-3, 16e-3, 0.5e-3, 1e-3, 0.15, False)
+        search.add(point(-4e-3, 1e-3))
+        with self.assertRaises(ValueError):
+            search.value()
+        search.add(point(4e-3, 1e-3))
+        with self.assertRaises(ValueError):
+            search.value()
+
+    def test_decisions_out_of_order_fail(self):
+        search = trip.Search(4e-3, 16e-3, 0.5e-3, 1e-3, 0.15, True)
+        search.add(point(1e-3, 0.0))
+        with self.assertRaises(ValueError):
+            search.add(point(3e-3, 5e-3))
+
+    def test_garbled_point_fails(self):
+        with self.assertRaises(ValueError):
+            trip.Point(1e-3, np.zeros(10), 0.5)
+        with self.assertRaises(ValueError):
+            trip.Point(1e-3, np.zeros(1), 1)
 
 
 if __name__ == "__main__":
