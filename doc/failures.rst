@@ -79,6 +79,37 @@ Sense path
   whose trip point at the found code lay beyond the +-64 mV window, so they printed no figure. The windows are now +-128 mV at the found
   code and +-160 mV at the reset code, with one more bisection step.
 
+Sense-path benches
+------------------
+
+- **Undecided amplifier at ss_cold.** The first sa_range run at ss_cold stopped with "amplifier 0
+  undecided, OUT 0.604 V, OUT_B 0.868 V". Near its trip point the latch was still regenerating
+  when the bench read OUT and OUT_B, 20 ps before SAE fell. The benches now read the sign of the
+  latch imbalance (lat_n - lat_p) at that instant, and fail a run only where it is under 1 uV.
+  All five corners then ran through.
+- **Negative preamplifier gain at ss_cold and fs_hot.** sa_range printed a gain of -0.37 at
+  ss_cold and -0.66 at fs_hot. The bench kept precharge on for 1.2 ns after SAE_GO fell, but SAE
+  falls up to 750 ps after SAE_GO (ss_cold), and its reset kick lifts the data lines up to
+  130 mV above VDD. Every pulse after the first in a run therefore started with the lines 27 mV
+  (tt) to 60 mV (ss_cold) high and a split of a few mV, so the gain pulses landed about 15 mV off
+  their targets with the drains saturated. Precharge now lasts 2.4 ns, and the gains at ss_cold
+  and fs_hot came out at 1.89 and 1.74. The trip points, each from the first pulse of its own
+  run, did not move.
+- **Forced calibration short at ff_hot.** tests/calibration_force.py forced +-3 uA cell currents,
+  which gave only 17.5 mV at SAE at ff_hot, where sae_delay is shortest, so the test failed on
+  its own forcing check. It now forces +-4 uA: 32.3 mV at tt, 50.4 mV at ss_cold and 23.6 mV at
+  ff_hot, and the codes went the right way at all three (1 and 30, 0 and 31, 6 and 25).
+- **sa_trim over its CPU budget.** One sample took about 330 s of CPU (estimate): a 90.6 ns
+  calibration run of 129 s and eight bisection runs. The wake cycles of the calibration now run
+  at a 2.5 ns period, which the calibrator ignores, and the trip points are interpolated on the
+  latch imbalance between two pulses a search and run, so a sample takes four trip runs. Sample 1
+  at tt then took 249.5 s: calibration 129.2 s, trip runs of 30.7, 42.8 and 31.9 s (six to eight
+  pulses each) and 14.9 s (two pulses at the reset code). A trip pulse costs about 4.2 s and a
+  run about 5.5 s more for parsing and the operating point. The calibration fires SAE in every
+  cycle and has only about 1 ns of quiet time in each 5 ns, so it stays near 8 s a cycle, and
+  the 90 s aimed at is out of reach with the four ladders (660 of about 1,200 transistors) in
+  every run.
+
 Calibration loop
 ----------------
 
@@ -140,13 +171,3 @@ Tools and flow
   not the kit's standard cells, so the sense-path decks include the kit's cell netlist
   themselves.
 
-
-sa_range undecided at ss_cold
------------------------------
-
-The first run of the reworked sa_range at ss_cold stopped with "amplifier 0 undecided, OUT 0.604 V,
-OUT_B 0.868 V". Near its trip point the latch was still regenerating when the decision was read,
-20 ps before SAE fell, and the bench then required one output below and one above VDD/2. The
-decision now counts by the sign of OUT - OUT_B wherever the two differ by 50 mV or more, and an
-amplifier whose outputs are closer, or both low, still fails the run. The ss_cold run has not
-been repeated with this change yet.
