@@ -104,11 +104,19 @@ Sense-path benches
   at a 2.5 ns period, which the calibrator ignores, and the trip points are interpolated on the
   latch imbalance between two pulses a search and run, so a sample takes four trip runs. Sample 1
   at tt then took 249.5 s: calibration 129.2 s, trip runs of 30.7, 42.8 and 31.9 s (six to eight
-  pulses each) and 14.9 s (two pulses at the reset code). A trip pulse costs about 4.2 s and a
+  pulses each) and 14.9 s (two pulses at the found codes), and sample 2 took 264.2 s. A trip pulse costs about 4.2 s and a
   run about 5.5 s more for parsing and the operating point. The calibration fires SAE in every
   cycle and has only about 1 ns of quiet time in each 5 ns, so it stays near 8 s a cycle, and
   the 90 s aimed at is out of reach with the four ladders (660 of about 1,200 transistors) in
   every run.
+- **Decisions that remember the previous pulse at ss_cold.** sa_trim sample 2 at ss_cold stopped
+  with "the searches were not done after 5 runs". Within one run, amplifier 0 decided 1 at
+  -6.3 mV right after a pulse that had decided 1, while the first pulse of a run decided 0 at
+  -6.4 mV and -3.8 mV, and the -8 mV resolve pulses kept landing 1.7 to 2.5 mV short of their
+  target. The 1.6 ns of precharge left after SAE falls at ss_cold is not enough there for every
+  pulse to start as the first does. Whether a longer precharge removes this, or whether the
+  amplifier itself keeps a memory of its last decision, has not been run yet. The tt samples
+  showed no contradicting decisions.
 
 Calibration loop
 ----------------
