@@ -109,8 +109,8 @@ Sense-path benches
   cycle and has only about 1 ns of quiet time in each 5 ns, so it stays near 8 s a cycle, and
   the 90 s aimed at is out of reach with the four ladders (660 of about 1,200 transistors) in
   every run.
-- **Decisions that remember the previous pulse at ss_cold.** sa_trim sample 2 at ss_cold stopped
-  with "the searches were not done after 5 runs". Within one run, amplifier 0 decided 1 at
+- **Decisions that remember the previous pulse at ss_cold.** sa_trim samples 1 and 2 at ss_cold
+  both stopped with "the searches were not done after 5 runs". In sample 2, within one run, amplifier 0 decided 1 at
   -6.3 mV right after a pulse that had decided 1, while the first pulse of a run decided 0 at
   -6.4 mV and -3.8 mV, and the -8 mV resolve pulses kept landing 1.7 to 2.5 mV short of their
   target. The 1.6 ns of precharge left after SAE falls at ss_cold is not enough there for every
