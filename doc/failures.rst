@@ -123,6 +123,56 @@ at code 16, unless a note names a bench.
   reaches 90 % of VDD 227 ps (ff_hot) to 573 ps (ss_cold) after SAE. The margin to the 600 ps
   row at ss_cold is small. Larger latch devices, a faster replica and a stronger output stage
   each moved it by less than 20 ps.
+- **Each decision biased the next.** Two pulses 5 ns apart, the first at +30 or -30 mV, put the
+  second pulse's trip point 14.3 mV apart at ss_cold (floating 35 fF lines precharged by kit
+  PMOS, cell currents, bisection to 0.2 mV). The latch nodes were reset only through the
+  isolation switches and the drain resets, while the drains and src_main had been discharged to
+  about 40 mV, and the losing side took over 2 ns to come back. This explains the sa_trim runs
+  at ss_cold that stopped with decisions depending on the pulse before, and part of the 4.75 mV
+  residual of sample 1 at tt. PMOS resets on lat_p and lat_n driven by SAE brought the difference
+  to 0.75 mV. Stop switches driven by sharp2, which end the integration one stage before fire,
+  brought it to 0.56 mV, of which about 0.7 mV came from the lines alone (0.36 mV left on each
+  line before the second pulse), and they keep the floating data lines from being dragged down
+  0.3 V by the gate charge of the main pair. Resolve times at +8 mV with estimated wire loads:
+  596 ps (ss_cold), 340 ps (tt), 242 ps (ff_hot). The sharp2 inverter was widened to drive the
+  stop switches, because at first their gates delayed fire by 40 ps.
+
+Sense-path benches
+------------------
+
+- **Undecided amplifier at ss_cold.** The first sa_range run at ss_cold stopped with "amplifier 0
+  undecided, OUT 0.604 V, OUT_B 0.868 V". Near its trip point the latch was still regenerating
+  when the bench read OUT and OUT_B, 20 ps before SAE fell. The benches now read the sign of the
+  latch imbalance (lat_n - lat_p) at that instant, and fail a run only where it is under 1 uV.
+  All five corners then ran through.
+- **Negative preamplifier gain at ss_cold and fs_hot.** sa_range printed a gain of -0.37 at
+  ss_cold and -0.66 at fs_hot. The bench kept precharge on for 1.2 ns after SAE_GO fell, but SAE
+  falls up to 750 ps after SAE_GO (ss_cold), and its reset kick lifts the data lines up to
+  130 mV above VDD. Every pulse after the first in a run therefore started with the lines 27 mV
+  (tt) to 60 mV (ss_cold) high and a split of a few mV, so the gain pulses landed about 15 mV off
+  their targets with the drains saturated. Precharge now lasts 2.4 ns, and the gains at ss_cold
+  and fs_hot came out at 1.89 and 1.74. The trip points, each from the first pulse of its own
+  run, did not move.
+- **Forced calibration short at ff_hot.** tests/calibration_force.py forced +-3 uA cell currents,
+  which gave only 17.5 mV at SAE at ff_hot, where sae_delay is shortest, so the test failed on
+  its own forcing check. It now forces +-4 uA: 32.3 mV at tt, 50.4 mV at ss_cold and 23.6 mV at
+  ff_hot, and the codes went the right way at all three (1 and 30, 0 and 31, 6 and 25).
+- **sa_trim over its CPU budget.** One sample took about 330 s of CPU (estimate): a 90.6 ns
+  calibration run of 129 s and eight bisection runs. The wake cycles of the calibration now run
+  at a 2.5 ns period, which the calibrator ignores, and the trip points are interpolated on the
+  latch imbalance between two pulses a search and run, so a sample takes four trip runs. Sample 1
+  at tt then took 249.5 s: calibration 129.2 s, trip runs of 30.7, 42.8 and 31.9 s (six to eight
+  pulses each) and 14.9 s (two pulses at the found codes), and sample 2 took 264.2 s. A trip pulse costs about 4.2 s and a
+  run about 5.5 s more for parsing and the operating point. The calibration fires SAE in every
+  cycle and has only about 1 ns of quiet time in each 5 ns, so it stays near 8 s a cycle, and
+  the 90 s aimed at is out of reach with the four ladders (660 of about 1,200 transistors) in
+  every run.
+- **Decisions that remember the previous pulse at ss_cold.** sa_trim samples 1 and 2 at ss_cold
+  both stopped with "the searches were not done after 5 runs". In sample 2, within one run, amplifier 0 decided 1 at
+  -6.3 mV right after a pulse that had decided 1, while the first pulse of a run decided 0 at
+  -6.4 mV and -3.8 mV, and the -8 mV resolve pulses kept landing 1.7 to 2.5 mV short of their
+  target. The amplifier itself kept a memory of its last decision (see "Each decision biased
+  the next" above), which the latch resets and stop switches remove.
 
 Calibration loop
 ----------------
