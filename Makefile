@@ -11,7 +11,7 @@ PYTHON ?= python3
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup netlist cosim generate check-generated test unit-test short-runs checkerboard signoff clean
+.PHONY: all setup netlist cosim generate check-generated test unit-test short-runs checkerboard signoff crossings clean
 
 all: setup netlist cosim check-generated
 
@@ -73,6 +73,14 @@ checkerboard: all
 
 signoff: all
 	signoff run signoff/ophel_macro.toml
+
+# CROSSINGS
+# Outside CI and sign-off. JOBS simulations at a time, one ngspice thread each.
+JOBS ?= 2
+BENCHES ?= macro_read bitcell_snm sa_range
+
+crossings: all
+	$(PYTHON) bench/crossings.py --jobs $(JOBS) --benches $(BENCHES) $(if $(NOT_RUN),--not-run "$(NOT_RUN)")
 
 clean:
 	rm -rf build
