@@ -48,6 +48,28 @@ def log_reasons(folder):
     return reasons
 
 
+def read_run(run):
+    """Figures, signoff's row verdicts and stop reasons of one run, from what it left in its folder."""
+    bench, corner = run["bench"], run["corner"]
+    out = run["out"] if "out" in run else run["log"].removesuffix(".log")
+    with open(out + ".log", errors="replace") as handle:
+        printed = [line.rstrip("\n") for line in handle]
+    figures, rows, other = {}, {}, []
+    for line in printed:
+        row = ROW_LINE.match(line)
+        figure = FIGURE_LINE.match(line)
+        if row:
+            rows[row.group(1)] = row.group(2)
+        elif figure and figure.group(1) == bench and figure.group(2) == corner:
+            for pair in figure.group(3).split(","):
+                name, _, value = pair.strip().partition("=")
+                figures[name] = value
+        elif line.strip():
+            other.append(line.strip())
+    reasons = log_reasons(os.path.join(out, "spec", bench, corner))
+    return {**run, "figures": figures, "rows": rows, "printed": other, "reasons": reasons}
+
+
 def run_one(config_path, bench, corner, out_root, lock):
     out = os.path.join(out_root, bench, corner)
     os.makedirs(os.path.dirname(out), exist_ok=True)
@@ -62,22 +84,6 @@ def run_one(config_path, bench, corner, out_root, lock):
     wall = time.monotonic() - begin
 
     # The CPU time of wait4 covers signoff and the ngspice and post processes it waited for.
-    with open(out + ".log", errors="replace") as handle:
-        printed = [line.rstrip("\n") for line in handle]
-    figures, rows, other = {}, {}, []
-    for line in printed:
-        row = ROW_LINE.match(line)
-        figure = FIGURE_LINE.match(line)
-        if row:
-            rows[row.group(1)] = row.group(2)
-        elif figure and figure.group(1) == bench and figure.group(2) == corner:
-            for pair in figure.group(3).split():
-                name, _, value = pair.partition("=")
-                figures[name] = value
-        elif line.strip():
-            other.append(line.strip())
-
-    run_folder = os.path.join(out, "spec", bench, corner)
     result = {
         "started": time.strftime("%Y-%m-%d %H:%M", time.localtime(time.time() - wall)),
         "bench": bench,
@@ -85,12 +91,9 @@ def run_one(config_path, bench, corner, out_root, lock):
         "exit": process.returncode,
         "wall_s": round(wall, 1),
         "cpu_s": round(usage.ru_utime + usage.ru_stime, 1),
-        "figures": figures,
-        "rows": rows,
-        "printed": other,
-        "reasons": log_reasons(run_folder),
-        "log": out + ".log",
+        "out": out,
     }
+    figures = read_run(result)["figures"]
     with lock:
         print(f"done {bench} {corner}: exit {process.returncode}, {wall:.0f} s wall, "
               f"{result['cpu_s']:.0f} s CPU, {' '.join(f'{k}={v}' for k, v in figures.items()) or 'no figure'}",
@@ -156,7 +159,8 @@ def rst_table(header, lines):
 def write_note(path, config, corners, benches, rows, results, not_run):
     rows_of = {bench: [row for row in rows if row["figure"].split(".", 1)[0] == bench] for bench in benches}
     corner_of = {corner["name"]: corner for corner in config["corner"]}
-    runs = [results[key] for key in sorted(results)]
+    runs = [read_run(results[key]) for key in sorted(results)]
+    results = {f"{run['bench']}/{run['corner']}": run for run in runs}
     text = []
 
     text += ["Crossings", "=========", ""]
@@ -187,6 +191,22 @@ def write_note(path, config, corners, benches, rows, results, not_run):
             lines.append([bench, row["name"], limit_text(row),
                           *[cell_text(results.get(f"{bench}/{corner}"), row) for corner in corners]])
     text += [rst_table(header, lines), ""]
+
+    judged = {row["figure"] for row in rows}
+    extra = []
+    for bench in benches:
+        names = []
+        for corner in corners:
+            run = results.get(f"{bench}/{corner}")
+            names += [name for name in (run["figures"] if run else []) if name not in names]
+        for name in names:
+            if f"{bench}.{name}" in judged:
+                continue
+            extra.append([bench, name, *[results[f"{bench}/{corner}"]["figures"].get(name, "none")
+                                         if f"{bench}/{corner}" in results else "not run" for corner in corners]])
+    if extra:
+        text += ["The benches also print figures that no row judges here:", ""]
+        text += [rst_table(["Bench", "Figure", *corners], extra), ""]
 
     text += ["Stops and misses", "----------------", ""]
     found = problems(runs, rows_of)
@@ -224,6 +244,7 @@ def main():
     parser.add_argument("--not-run", action="append", default=[], metavar="BENCH=REASON")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--note", default="doc/crossings.rst")
+    parser.add_argument("--table-only", action="store_true", help="rewrite the note from the saved runs")
     args = parser.parse_args()
 
     config, corners, benches, rows = read_config(args.config)
@@ -245,10 +266,8 @@ def main():
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--untracked-files=no"):
         commit += " (modified)"
-    for bench in wanted:
-        not_run.pop(bench, None)
 
-    jobs = [(bench, corner) for bench in wanted for corner in args.corners or corners]
+    jobs = [] if args.table_only else [(bench, corner) for bench in wanted for corner in args.corners or corners]
     lock = threading.Lock()
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futures = [pool.submit(run_one, args.config, bench, corner, args.out, lock) for bench, corner in jobs]
@@ -262,8 +281,9 @@ def main():
 
     write_note(args.note, config, corners, benches, rows, results, not_run)
     rows_of = {bench: [row for row in rows if row["figure"].startswith(bench + ".")] for bench in benches}
-    bad = problems([results[f"{bench}/{corner}"] for bench, corner in jobs], rows_of)
-    print(f"crossings: {len(jobs)} runs, {len(bad)} stopped or missed; table in {args.note}")
+    judged = [f"{bench}/{corner}" for bench, corner in jobs] or list(results)
+    bad = problems([read_run(results[key]) for key in judged], rows_of)
+    print(f"crossings: {len(judged)} runs, {len(bad)} stopped or missed; table in {args.note}")
     return 1 if bad else 0
 
 
