@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 import tomllib
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 FIGURE_LINE = re.compile(r"^(\S+) (\S+): (.*)$")
 ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+PAIR = re.compile(r"([\w.]+)=([^,\s]+)")
 STOP_WORDS = re.compile(r"error|abort|too small|singular|trouble|fatal|failed|timed? ?out|killed|not converge",
                         re.IGNORECASE)
 LOG_TAIL = 4
@@ -61,9 +63,7 @@ def read_run(run):
         if row:
             rows[row.group(1)] = row.group(2)
         elif figure and figure.group(1) == bench and figure.group(2) == corner:
-            for pair in figure.group(3).split(","):
-                name, _, value = pair.strip().partition("=")
-                figures[name] = value
+            figures.update(PAIR.findall(figure.group(3)))
         elif line.strip():
             other.append(line.strip())
     reasons = log_reasons(os.path.join(out, "spec", bench, corner))
@@ -156,7 +156,7 @@ def rst_table(header, lines):
     return "\n".join([rule, format_line(header), rule, *map(format_line, lines), rule])
 
 
-def write_note(path, config, corners, benches, rows, results, not_run):
+def write_note(path, config, corners, benches, rows, results, not_run, remarks):
     rows_of = {bench: [row for row in rows if row["figure"].split(".", 1)[0] == bench] for bench in benches}
     corner_of = {corner["name"]: corner for corner in config["corner"]}
     runs = [read_run(results[key]) for key in sorted(results)]
@@ -164,11 +164,13 @@ def write_note(path, config, corners, benches, rows, results, not_run):
     text = []
 
     text += ["Crossings", "=========", ""]
-    text += ["The locked corners pair slow devices with cold and fast devices with heat. We also run each",
-             "block's shortest bench once at the crossings of the specification's ranges below, outside CI",
-             "and outside sign-off, with the limits of the locked rows. ``make crossings`` runs them through",
-             f"``signoff sim`` with bench/crossings.toml, at most {max(run['jobs'] for run in runs) if runs else 0} "
-             "simulations at a time, and writes this note. Every figure comes from the schematic, as no layout is extracted yet.", ""]
+    jobs = max(run["jobs"] for run in runs) if runs else 0
+    text += [textwrap.fill(
+        "The locked corners pair slow devices with cold and fast devices with heat. We also run each "
+        "block's shortest bench once at the crossings of the specification's ranges below, outside CI "
+        "and outside sign-off, with the limits of the locked rows. ``make crossings`` runs them through "
+        f"``signoff sim`` with bench/crossings.toml, at most {jobs} simulations at a time, and writes this "
+        "note. Every figure comes from the schematic, as no layout is extracted yet.", 96), ""]
     commits = sorted({run["commit"] for run in runs})
     if runs:
         first = min(run["started"] for run in runs)
@@ -183,13 +185,17 @@ def write_note(path, config, corners, benches, rows, results, not_run):
 
     text += ["Figures", "-------", ""]
     text += ["A figure alone means that signoff judged the row met at that crossing. \"stopped\" means",
-             "that the run ended without the figure, and \"not run\" that the bench was not started.", ""]
+             "that the run ended without the figure, \"not run\" that the bench was not started, and",
+             "\"not valid\" that the bench's own figures show it did not measure the block (see below).", ""]
     header = ["Bench", "Row", "Limit", *corners]
     lines = []
     for bench in benches:
         for row in rows_of[bench]:
-            lines.append([bench, row["name"], limit_text(row),
-                          *[cell_text(results.get(f"{bench}/{corner}"), row) for corner in corners]])
+            cells = [cell_text(results.get(f"{bench}/{corner}"), row) for corner in corners]
+            if bench in remarks:
+                cells = [cell if cell in ("not run", "stopped", "no figure") else f"{cell} (not valid)"
+                         for cell in cells]
+            lines.append([bench, row["name"], limit_text(row), *cells])
     text += [rst_table(header, lines), ""]
 
     judged = {row["figure"] for row in rows}
@@ -211,7 +217,7 @@ def write_note(path, config, corners, benches, rows, results, not_run):
     text += ["Stops and misses", "----------------", ""]
     found = problems(runs, rows_of)
     if not found:
-        text += ["Every run that was started printed all its figures, and every row was met.", ""]
+        text += ["Every run that was started printed all its figures, and signoff judged every row met.", ""]
     for run, what, reasons in found:
         text += [f"- **{run['bench']} at {run['corner']}**: {', '.join(what)}. The logs give:", ""]
         text += [f"  - ``{reason}``" for reason in reasons]
@@ -221,6 +227,8 @@ def write_note(path, config, corners, benches, rows, results, not_run):
             continue
         reason = not_run.get(bench, "no reason was given")
         text += [f"- **{bench}** was not run at any crossing, because {reason}.", ""]
+    for bench, remark in remarks.items():
+        text += [textwrap.fill(f"- **{bench}**: {remark}", 96, subsequent_indent="  "), ""]
 
     text += ["Run times", "---------", ""]
     text += ["Each run is one ``signoff sim`` on one ngspice thread. CPU time counts signoff, ngspice and",
@@ -242,6 +250,7 @@ def main():
     parser.add_argument("--benches", nargs="*")
     parser.add_argument("--corners", nargs="*")
     parser.add_argument("--not-run", action="append", default=[], metavar="BENCH=REASON")
+    parser.add_argument("--remark", action="append", default=[], metavar="BENCH=TEXT")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--note", default="doc/crossings.rst")
     parser.add_argument("--table-only", action="store_true", help="rewrite the note from the saved runs")
@@ -250,7 +259,8 @@ def main():
     config, corners, benches, rows = read_config(args.config)
     wanted = args.benches or benches
     not_run = dict(item.split("=", 1) for item in args.not_run)
-    unknown = [name for name in [*wanted, *not_run] if name not in benches]
+    remarks = dict(item.split("=", 1) for item in args.remark)
+    unknown = [name for name in [*wanted, *not_run, *remarks] if name not in benches]
     unknown += [name for name in args.corners or [] if name not in corners]
     if unknown:
         print(f"crossings: not in {args.config}: {', '.join(unknown)}", file=sys.stderr)
@@ -279,7 +289,7 @@ def main():
             with open(store, "w") as handle:
                 json.dump(results, handle, indent=1)
 
-    write_note(args.note, config, corners, benches, rows, results, not_run)
+    write_note(args.note, config, corners, benches, rows, results, not_run, remarks)
     rows_of = {bench: [row for row in rows if row["figure"].startswith(bench + ".")] for bench in benches}
     judged = [f"{bench}/{corner}" for bench, corner in jobs] or list(results)
     bad = problems([read_run(results[key]) for key in judged], rows_of)
