@@ -140,3 +140,26 @@ Tools and flow
   not the kit's standard cells, so the sense-path decks include the kit's cell netlist
   themselves.
 
+Crossings
+---------
+
+The crossings of the specification's ranges are run by ``make crossings`` (see
+doc/crossings.rst). On commit 88d9419 macro_read ran through at all five crossings with every
+row met, so no stop is left to mend. Two findings remain.
+
+- **Timestep too small at ss, 1.08 V, 85 C.** On an earlier commit macro_read stopped at this
+  crossing with "timestep too small" at 42 ns, during calibration. On 88d9419 the same crossing
+  runs to the end (access 2.01 ns, 16 calibration cycles, all bits right). The commits between
+  replaced the sense amplifier with the integrating preamplifier and its replica-timed isolated
+  latch, and returned the benches to ngspice's default solver. The earlier commit was not rerun,
+  so which change removed the stop is not known.
+- **Small split at ff, 1.08 V, 85 C.** The smallest data-line split at SAE is 32.1 mV (address 32,
+  bit 2), and every read at this crossing lies between 32.1 and 36.4 mV, close to the 30 mV
+  below which macro_read fails. At ff, 1.32 V, 85 C with wcs passives it is 34.9 mV, against
+  43.1 to 60.4 mV at the other crossings. The waveforms of bit 2 show why. At the fast
+  crossings SAE comes 53 to 86 ps after the split first reaches 5 mV, against 134 to 177 ps at
+  the slow ones, because the inverter chain of sae_delay speeds up with the devices. Heat then
+  lowers the cell current, and the split grows at about 480 mV/ns at ff_hot_low against
+  900 mV/ns at ff_cold_high. We propose to time SAE from a replica bitline, or else to add
+  delay to sae_delay and check the access time at ss_hot_low (2.01 ns against 2.5 ns), before
+  the corners count as closed.
