@@ -13,6 +13,13 @@ A = sqrt((Ic/I0)(beta34/beta12)), after equation (1) of "A high-resolution CMOS 
 (Chong and Smith, 1987), section 2. After reset, a SystemVerilog calibrator searches all four
 codes in parallel by successive approximation and then raises READY.
 
+The preamplifier integrates. While SAE is low, PMOS devices hold its drains at VDD. SAE closes
+series switches under both tail sources, whose gates stay on VBN, and both pairs discharge the
+drains together. A replica of the tail current on a small node raises fire once the drains have
+fallen 0.15 to 0.22 V, well inside the main pair's saturation. fire opens PMOS switches between
+the drains and a cross-coupled latch and enables the latch's tail, so the latch resolves the
+drains' differential while the drains fall on alone.
+
 ## Block diagram
 
 ```
@@ -59,9 +66,10 @@ SLEEP high the ladders and the sense-amplifier bias are off and accesses are ign
 the trim codes stay in the calibrator; the first access may start in the fourth cycle after
 SLEEP falls.
 
-After RST_N rises, the calibrator holds the bitlines in precharge, fires the sense amplifiers
-in every cycle with both inputs at VDD, and sets the five bits of all four codes from the MSB,
-two cycles a bit. During the search every trial sits half a trim step low, so the residual
+After RST_N rises, the calibrator blocks every wordline and write and fires the sense amplifiers
+in every cycle. Precharge and equalize release as in a read, so both inputs float at VDD on the
+data lines of the selected column, and the calibrator sets the five bits of all four codes from
+the MSB, two cycles a bit. During the search every trial sits half a trim step low, so the residual
 after release lies within half a step. READY rises at the 16th rising edge after reset release
 (two for the reset synchroniser, four for bias and ladder settling, ten for the bits). The
 ladders and bias stay on during calibration even when SLEEP is high.
