@@ -20,16 +20,20 @@ DEVICES = {
     'Mtail_rep':    ('nmos', 14.0, 0.5, 14, 'tail_rep', 'VBN', 'VSS'),
     'Mkeep_main':   ('nmos', 1.0, 0.5, 1, 'src_main', 'VBN', 'VSS'),
     'Mkeep_aux':    ('nmos', 1.0, 0.5, 1, 'src_aux', 'VBN', 'VSS'),
-    'Mswitch_main': ('nmos', 2.0, 0.13, 2, 'src_main', 'SAE', 'tail_main'),
-    'Mswitch_aux':  ('nmos', 1.0, 0.13, 1, 'src_aux', 'SAE', 'tail_aux'),
+    'Mswitch_main': ('nmos', 2.0, 0.13, 2, 'src_main', 'SAE', 'stop_main'),
+    'Mswitch_aux':  ('nmos', 1.0, 0.13, 1, 'src_aux', 'SAE', 'stop_aux'),
+    'Mstop_main':   ('nmos', 2.0, 0.13, 2, 'stop_main', 'sharp2', 'tail_main'),
+    'Mstop_aux':    ('nmos', 1.0, 0.13, 1, 'stop_aux', 'sharp2', 'tail_aux'),
     'Mswitch_rep':  ('nmos', 1.0, 0.13, 1, 'rep', 'SAE', 'tail_rep'),
     'Mreset_p':     ('pmos', 0.5, 0.13, 1, 'drain_p', 'SAE', 'VDD'),
     'Mreset_n':     ('pmos', 0.5, 0.13, 1, 'drain_n', 'SAE', 'VDD'),
+    'Mreset_lat_p': ('pmos', 1.0, 0.13, 1, 'lat_p', 'SAE', 'VDD'),
+    'Mreset_lat_n': ('pmos', 1.0, 0.13, 1, 'lat_n', 'SAE', 'VDD'),
     'Mreset_rep':   ('pmos', 0.3, 0.13, 1, 'rep', 'SAE', 'VDD'),
-    'Msharp1_p':    ('pmos', 0.6, 0.13, 1, 'sharp1', 'rep', 'VDD'),
-    'Msharp1_n':    ('nmos', 0.3, 0.13, 1, 'sharp1', 'rep', 'VSS'),
-    'Msharp2_p':    ('pmos', 1.0, 0.13, 1, 'sharp2', 'sharp1', 'VDD'),
-    'Msharp2_n':    ('nmos', 0.5, 0.13, 1, 'sharp2', 'sharp1', 'VSS'),
+    'Msharp1_p':    ('pmos', 1.0, 0.13, 1, 'sharp1', 'rep', 'VDD'),
+    'Msharp1_n':    ('nmos', 0.5, 0.13, 1, 'sharp1', 'rep', 'VSS'),
+    'Msharp2_p':    ('pmos', 3.0, 0.13, 1, 'sharp2', 'sharp1', 'VDD'),
+    'Msharp2_n':    ('nmos', 1.5, 0.13, 1, 'sharp2', 'sharp1', 'VSS'),
     'Mfire_p':      ('pmos', 3.0, 0.13, 1, 'fire', 'sharp2', 'VDD'),
     'Mfire_n':      ('nmos', 1.5, 0.13, 1, 'fire', 'sharp2', 'VSS'),
     'Miso_p':       ('pmos', 1.0, 0.13, 1, 'lat_p', 'fire', 'drain_p'),
@@ -49,21 +53,25 @@ DEVICES = {
 PORTS = ['INP', 'INN', 'TRIMP', 'TRIMN', 'VBN', 'SAE', 'OUT', 'OUT_B', 'VDD', 'VSS']
 
 # FLOOR PLAN (um)
-# Rows from the bottom up: tie strip, tails and switches (row 1), input pairs (row 2), drain
-# tracks, PMOS row (row 3), gate gap, NMOS latch row (row 4), latch gate tracks, tie strip and the
-# replica tail (row 5). The dn strip of the input pair sits at x = 0 and the latch is centred on it.
+# Rows from the bottom up: tie strip, gate tracks, tails and switches (row 1), input pairs (row 2),
+# drain tracks, PMOS row (row 3), gate gap, NMOS latch row (row 4), latch gate tracks, tie strip
+# and the replica tail (row 5). The dn strip of the input pair sits at x = 0 and the latch is
+# centred on it.
 ROW1_Y = -2.4
+TIE_TOP = -4.2
 ROW2_Y = 0.0
 P_TOP = 7.0             # top of every PMOS active in row 3
 GAP = 1.2               # row 3 to row 4, holds the shared gate poly and two Metal2 tracks
 N_BOTTOM = P_TOP + GAP
 N_TOP = N_BOTTOM + 3.0
-LEFT = -9.9
+LEFT = -10.41
 RIGHT = 10.1
+VSS_SPINE = -10.11
+SAE_SPINE = -9.51
 
 # column gates of rows 3 and 4, left to right
-COLUMN_X0 = {'rep': -8.53, 'sharp1': -7.42, 'sharp2': -6.31, 'fire': -5.20, 'out': -4.09,
-             'reset': -2.98, 'iso': -1.87}
+COLUMN_X0 = {'rep': -9.04, 'sharp1': -7.93, 'sharp2': -6.82, 'fire': -5.71, 'out': -4.60,
+             'reset': -3.49, 'iso': -2.38, 'reset_lat': -1.87}
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -214,33 +222,42 @@ class Builder:
         return self.layout
 
     def ties(self):
-        self.tie('ptap1', LEFT, -4.7, RIGHT, -3.7)
+        self.tie('ptap1', LEFT, TIE_TOP - 0.6, RIGHT, TIE_TOP)
         self.tie('ptap1', LEFT, N_TOP + 1.4, 8.6, N_TOP + 2.4)
         self.tie('ptap1', -4.69, ROW2_Y, -3.69, ROW2_Y + 2.5)
         self.tie('ptap1', 5.45, ROW2_Y, 6.45, ROW2_Y + 2.5)
-        self.tie('ntap1', 4.6, P_TOP - 2.0, 5.6, P_TOP)
-        self.box('NWell', -8.9, P_TOP - 3.31, 5.84, P_TOP + 0.31)
-        self.label('VSS', 'Metal1', 0.0, -4.2, port=True)
+        self.tie('ntap1', 5.11, P_TOP - 2.0, 6.11, P_TOP)
+        self.box('NWell', -9.41, P_TOP - 3.31, 6.35, P_TOP + 0.31)
+        self.label('VSS', 'Metal1', 0.0, TIE_TOP - 0.3, port=True)
 
-    # ROW 1: TAILS, KEEPERS AND SWITCHES
+    # ROW 1: TAILS, KEEPERS, SWITCHES AND STOPS
     def tails(self):
         y = ROW1_Y
         top = y + 1.0
         pad_y = y - PAD_RISE
-        vbn_y, sae_y, track_y = pad_y, pad_y - 0.5, y + 0.5
-        tail_main = self.place('Mtail_main', -7.42, y)
-        switch_main = self.place('Mswitch_main', -0.66, y)
+        vbn_y, sae_y, sharp2_y = pad_y, pad_y - 0.5, pad_y - 1.0
+        tail_y, stop_y = y + 0.2, y + 0.8
+        vss_y = TIE_TOP - 0.3
+
+        # Each SAE switch sits between its stops on shared diffusion, so stop_main and stop_aux
+        # carry no wiring. The main chain starts on the last drain of Mtail_main.
+        tail_main = self.place('Mtail_main', -7.84, y)
+        stop_left = self.place('Mstop_main', -1.68, y, 2, 'stop_main_left')
+        switch_main = self.place('Mswitch_main', -1.17, y)
+        stop_right = self.place('Mstop_main', -0.15, y, 2, 'stop_main_right')
         keep_main = self.place('Mkeep_main', 0.96, y)
         keep_aux = self.place('Mkeep_aux', 2.49, y)
         switch_aux = self.place('Mswitch_aux', 3.97, y)
-        tail_aux = self.place('Mtail_aux', 5.08, y)
+        stop_aux = self.place('Mstop_aux', 4.48, y)
+        tail_aux = self.place('Mtail_aux', 4.99, y)
+        tail_main_xs = tail_main.strips[1::2] + [stop_right.strips[1]]
+        tail_aux_xs = tail_aux.strips[0::2]
 
         # VSS strips down to the tie strip
-        for device in (tail_main, tail_aux):
-            for x in device.strips[0::2]:
-                self.strip(x, y, -3.8)
+        for x in tail_main.strips[0::2] + tail_aux.strips[1::2]:
+            self.strip(x, y, vss_y)
         for device in (keep_main, keep_aux):
-            self.strip(device.strips[1], y, -3.8)
+            self.strip(device.strips[1], y, vss_y)
 
         # VBN: one poly bar a device, one contact each
         vbn_xs = []
@@ -262,20 +279,30 @@ class Builder:
         for x in (sae_main, switch_aux.gates[0]):
             self.m1(x, pad_y, x, sae_y)
             self.via(x, sae_y)
-        self.m2(-9.0, sae_y, switch_aux.gates[0], sae_y)
-        self.via(-9.0, sae_y)
+        self.m2(SAE_SPINE, sae_y, switch_aux.gates[0], sae_y)
+        self.via(SAE_SPINE, sae_y)
 
-        # tail nodes over the actives
-        for device, switch in ((tail_main, switch_main), (tail_aux, switch_aux)):
-            xs = device.strips[1::2] + [switch.strips[1]]
+        # sharp2 to the stops, on the lowest track
+        self.sharp2_lane = tail_main.gates[1]
+        stop_xs = [device.gates[0] for device in (stop_left, stop_right, stop_aux)]
+        for x in stop_xs:
+            self.gate_contact(x, pad_y, x, 0.13, y)
+            self.m1(x, pad_y, x, sharp2_y)
+            self.via(x, sharp2_y)
+        self.via(self.sharp2_lane, sharp2_y)
+        self.m2(self.sharp2_lane, sharp2_y, max(stop_xs), sharp2_y)
+        self.sharp2_y = sharp2_y
+
+        # tail nodes and the two stop_main strips over the actives
+        stop_main_xs = [switch_main.strips[0], switch_main.strips[2]]
+        for xs, track_y in ((tail_main_xs, tail_y), (tail_aux_xs, tail_y), (stop_main_xs, stop_y)):
             for x in xs:
                 self.via(x, track_y)
             self.m2(min(xs), track_y, max(xs), track_y)
 
         # sources up to the pair row
-        for x in switch_main.strips[0::2] + [keep_main.strips[0]]:
+        for x in (switch_main.strips[1], keep_main.strips[0], switch_aux.strips[0]):
             self.strip(x, top, -0.9)
-        self.strip(switch_aux.strips[0], top, -0.9)
         self.strip(keep_aux.strips[0], top, ROW2_Y)
         self.m1(-0.88, -1.0, keep_main.strips[0], -1.0)
         self.m1(keep_aux.strips[0], -1.0, switch_aux.strips[0], -1.0)
@@ -327,7 +354,7 @@ class Builder:
             self.gate_contact(dummy.gates[0], pad_y, dummy.gates[0], 0.5, y)
             self.strip(outer, y, pad_y)
             self.m1(outer, pad_y, dummy.gates[0], pad_y, CONT_PAD)
-            spine = -9.6 if tie_x < 0 else 9.8
+            spine = VSS_SPINE if tie_x < 0 else 9.8
             self.via(tie_x, y + 1.25)
             self.via(spine, y + 1.25)
             self.m2(tie_x, y + 1.25, spine, y + 1.25)
@@ -339,19 +366,20 @@ class Builder:
         dp_y, dn_y = top + 0.5, top + 1.0
         a0, b0, a1, aux_n = (self.devices[key] for key in ('A0', 'B0', 'A1', 'Maux_n'))
         iso_bottom = P_TOP - 1.0
+        iso_x = -COLUMN_X0['iso'] - 0.15
 
-        # the left dp strip runs on into Miso_p's source strip
-        self.box('Metal1', -1.84, top, -1.64, iso_bottom)
-        self.via(-1.74, dp_y)
-        self.strip(a1.strips[1], top, dp_y)
-        self.via(a1.strips[1], dp_y)
-        self.m2(-1.74, dp_y, a1.strips[1], dp_y)
+        for x in (a0.strips[0], a1.strips[1]):
+            self.strip(x, top, dp_y)
+            self.via(x, dp_y)
+        self.strip(-iso_x, iso_bottom, dp_y)
+        self.m1(-iso_x, dp_y, a0.strips[0], dp_y)
+        self.m2(a0.strips[0], dp_y, a1.strips[1], dp_y)
 
         for x in (b0.strips[1], aux_n.strips[1]):
             self.strip(x, top, dn_y)
             self.via(x, dn_y)
-        self.strip(1.72, iso_bottom, dn_y)
-        self.via(1.72, dn_y)
+        self.strip(iso_x, iso_bottom, dn_y)
+        self.via(iso_x, dn_y)
         self.m2(b0.strips[1], dn_y, aux_n.strips[1], dn_y)
         self.label('drain_p', 'Metal2', 0.5, dp_y)
         self.label('drain_n', 'Metal2', 0.5, dn_y)
@@ -396,11 +424,18 @@ class Builder:
         fire_x = previous
         self.via(fire_x, gap_fire)
 
+        # sharp2 down past the pair row to its track under row 1
+        sharp2 = self.devices['sharp2_p']
+        bend_y = self.pair_top + 0.5
+        self.strip(sharp2.strips[1], sharp2.bottom + 0.2, bend_y)
+        self.m1(sharp2.strips[1], bend_y, self.sharp2_lane, bend_y)
+        self.m1(self.sharp2_lane, bend_y, self.sharp2_lane, self.sharp2_y)
+
         # OUTPUTS, RESETS AND ISOLATION SWITCHES, MIRRORED ABOUT X = 0
         self.fire_xs = [fire_x]
-        self.sae_xs = [COLUMN_X0['rep'] + 0.405 - PAD_SHIFT, -9.0]
+        self.sae_xs = [COLUMN_X0['rep'] + 0.405 - PAD_SHIFT, SAE_SPINE]
         reset_sae = P_TOP - 0.5 - PAD_RISE
-        reset_xs = [-9.0]
+        reset_xs = [SAE_SPINE]
         for side in (-1, 1):
             def x0(key):
                 return COLUMN_X0[key] if side < 0 else -COLUMN_X0[key] - 0.81
@@ -410,6 +445,7 @@ class Builder:
             out_p, out_n = self.column(out_name + '_p', out_name + '_n', x0('out'), 'out' + suffix)
             reset, _ = self.column('Mreset' + suffix, None, x0('reset'), 'reset' + suffix)
             iso, lat_tail = self.column('Miso' + suffix, 'Mlat_tail', x0('iso'), 'iso' + suffix)
+            reset_lat = self.place('Mreset_lat' + suffix, x0('reset_lat'), P_TOP - 1.0)
 
             # output: drain strip outward, gate contact in the gap and Metal1 from the latch drain
             outer = 0 if side < 0 else 1
@@ -435,28 +471,36 @@ class Builder:
             iso_inner = iso.strips[1] if side < 0 else iso.strips[0]
             self.m1(inner_reset, vdd_y, iso_outer, vdd_y)
 
+            # latch reset: drain shared with the isolation switch, gate on SAE from below
+            gate = reset_lat.gates[0]
+            pad_y = reset_lat.bottom - PAD_RISE
+            self.gate_contact(gate, pad_y, gate, 0.13, reset_lat.bottom, via=True,
+                              grow=(0.1, 0, 0.1, 0))
+            self.m2(gate, pad_y, gate, reset_sae)
+            vdd_xs.append(reset_lat.strips[1] if side < 0 else reset_lat.strips[0])
+
             # isolation switch and latch tail half share the fire gate
             gate = iso.gates[0]
             self.gate_contact(gate, gap_fire, gate, 0.13, P_TOP, via=True, grow=(0.1, 0, 0.1, 0))
             self.fire_xs.append(gate)
-            self.m1(iso_inner, P_TOP - 0.6, side * 0.51, P_TOP - 0.6)
+            self.strip(iso_inner, P_TOP - 0.3, gap_sae + 0.1)
             tail_outer = lat_tail.strips[0] if side < 0 else lat_tail.strips[1]
             vss_xs.append((tail_outer, lat_tail.top))
 
         self.m2(min(self.fire_xs), gap_fire, max(self.fire_xs), gap_fire)
         self.m2(min(self.sae_xs), gap_sae, max(self.sae_xs), gap_sae)
-        self.via(-9.0, gap_sae)
+        self.via(SAE_SPINE, gap_sae)
         self.m2(min(reset_xs), reset_sae, max(reset_xs), reset_sae)
-        self.via(-9.0, reset_sae)
+        self.via(SAE_SPINE, reset_sae)
         self.label('fire', 'Metal2', 0.0, gap_fire)
-        self.label('SAE', 'Metal2', -9.0, gap_sae, port=True)
+        self.label('SAE', 'Metal2', SAE_SPINE, gap_sae, port=True)
 
         # VDD over row 3, to the n-well tie
-        vdd_xs += [0.0, 5.1]
+        vdd_xs += [0.0, 5.61]
         for x in vdd_xs:
             self.via(x, vdd_y)
         self.m2(min(vdd_xs), vdd_y, max(vdd_xs), vdd_y)
-        self.label('VDD', 'Metal2', 5.1, vdd_y, port=True)
+        self.label('VDD', 'Metal2', 5.61, vdd_y, port=True)
 
         # VSS strips of row 4 up to the top tie strip
         for x, bottom in vss_xs:
@@ -484,9 +528,10 @@ class Builder:
             self.box('pSD', side * 0.5, P_TOP - 1.3, side * 1.24, P_TOP + 0.3)
 
         # latch tail across the pair
-        for x in (-1.21, 0.0, 1.21):
+        tail_x = self.devices['iso_n_n'].strips[0]
+        for x in (-tail_x, 0.0, tail_x):
             self.via(x, N_BOTTOM + 0.4)
-        self.m2(-1.21, N_BOTTOM + 0.4, 1.21, N_BOTTOM + 0.4)
+        self.m2(-tail_x, N_BOTTOM + 0.4, tail_x, N_BOTTOM + 0.4)
 
         # cross-coupling above row 4: lat_p on the lower track, lat_n on the upper
         tracks = ((-0.63, lat_p_y, cross_nn.gates[0], 0.2, (0, 0.125, 0, 0), 'lat_p'),
@@ -523,11 +568,11 @@ class Builder:
 
     # EDGE SPINES
     def spines(self):
-        self.m1(-9.6, -4.0, -9.6, N_TOP + 1.9, 0.3)
-        self.m1(9.8, -4.0, 9.8, ROW2_Y + 1.25, 0.3)
+        self.m1(VSS_SPINE, TIE_TOP - 0.3, VSS_SPINE, N_TOP + 1.9, 0.3)
+        self.m1(9.8, TIE_TOP - 0.3, 9.8, ROW2_Y + 1.25, 0.3)
         self.m1(9.2, ROW1_Y - PAD_RISE, 9.2, self.vbn_top, 0.29)
         self.via(9.2, ROW1_Y - PAD_RISE)
-        self.m1(-9.0, ROW1_Y - PAD_RISE - 0.5, -9.0, P_TOP + 0.35, 0.29)
+        self.m1(SAE_SPINE, ROW1_Y - PAD_RISE - 0.5, SAE_SPINE, P_TOP + 0.35, 0.29)
 
 
 if __name__ == '__main__':
