@@ -64,14 +64,14 @@ P_TOP = 7.0             # top of every PMOS active in row 3
 GAP = 1.2               # row 3 to row 4, holds the shared gate poly and two Metal2 tracks
 N_BOTTOM = P_TOP + GAP
 N_TOP = N_BOTTOM + 3.0
-LEFT = -10.41
+LEFT = -10.31
 RIGHT = 10.1
-VSS_SPINE = -10.11
-SAE_SPINE = -9.51
+VSS_SPINE = -10.01
+SAE_SPINE = -9.41
 
 # column gates of rows 3 and 4, left to right
-COLUMN_X0 = {'rep': -9.04, 'sharp1': -7.93, 'sharp2': -6.82, 'fire': -5.71, 'out': -4.60,
-             'reset': -3.49, 'iso': -2.38, 'reset_lat': -1.87}
+COLUMN_X0 = {'rep': -8.94, 'sharp1': -7.83, 'sharp2': -6.72, 'fire': -5.61, 'out': -4.50,
+             'reset': -3.39, 'iso': -2.28, 'reset_lat': -1.77}
 
 # RULE VALUES (um)
 GRID = 0.005
@@ -226,8 +226,8 @@ class Builder:
         self.tie('ptap1', LEFT, N_TOP + 1.4, 8.6, N_TOP + 2.4)
         self.tie('ptap1', -4.69, ROW2_Y, -3.69, ROW2_Y + 2.5)
         self.tie('ptap1', 5.45, ROW2_Y, 6.45, ROW2_Y + 2.5)
-        self.tie('ntap1', 5.11, P_TOP - 2.0, 6.11, P_TOP)
-        self.box('NWell', -9.41, P_TOP - 3.31, 6.35, P_TOP + 0.31)
+        self.tie('ntap1', 5.01, P_TOP - 2.0, 6.01, P_TOP)
+        self.box('NWell', -9.31, P_TOP - 3.31, 6.25, P_TOP + 0.31)
         self.label('VSS', 'Metal1', 0.0, TIE_TOP - 0.3, port=True)
 
     # ROW 1: TAILS, KEEPERS, SWITCHES AND STOPS
@@ -372,7 +372,7 @@ class Builder:
             self.strip(x, top, dp_y)
             self.via(x, dp_y)
         self.strip(-iso_x, iso_bottom, dp_y)
-        self.m1(-iso_x, dp_y, a0.strips[0], dp_y)
+        self.m1(-iso_x, dp_y, a0.strips[0], dp_y, VIA_PAD)
         self.m2(a0.strips[0], dp_y, a1.strips[1], dp_y)
 
         for x in (b0.strips[1], aux_n.strips[1]):
@@ -496,11 +496,11 @@ class Builder:
         self.label('SAE', 'Metal2', SAE_SPINE, gap_sae, port=True)
 
         # VDD over row 3, to the n-well tie
-        vdd_xs += [0.0, 5.61]
+        vdd_xs += [0.0, 5.51]
         for x in vdd_xs:
             self.via(x, vdd_y)
         self.m2(min(vdd_xs), vdd_y, max(vdd_xs), vdd_y)
-        self.label('VDD', 'Metal2', 5.61, vdd_y, port=True)
+        self.label('VDD', 'Metal2', 5.51, vdd_y, port=True)
 
         # VSS strips of row 4 up to the top tie strip
         for x, bottom in vss_xs:
@@ -523,9 +523,9 @@ class Builder:
         for side in (-1, 1):
             self.box('Metal1', side * 0.43, P_TOP, side * 0.71, N_BOTTOM)
 
-        # pSD across the 0.4 um gap to the isolation switches, which would be a notch otherwise
+        # pSD across the 0.3 um gap to the latch resets, which would be a notch otherwise
         for side in (-1, 1):
-            self.box('pSD', side * 0.5, P_TOP - 1.3, side * 1.24, P_TOP + 0.3)
+            self.box('pSD', side * 0.5, P_TOP - 1.3, side * 1.14, P_TOP + 0.3)
 
         # latch tail across the pair
         tail_x = self.devices['iso_n_n'].strips[0]
