@@ -196,8 +196,8 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
   contact centre to the 5 nm grid.
 - **Wire loads in the LVS schematic.** signoff refuses the schematic's ``cparasitic`` wire loads
   (``XCw_*``) in LVS as ideal elements. While the layout was drawn, LVS ran against a build copy
-  of the netlist without them and matched 32 devices and 10 ports. The schematic still holds six
-  of them, so the LVS item stays open until they are taken out of the drawn block's schematic.
+  of the netlist without them and matched 32 devices and 10 ports. The schematic no longer holds
+  them, and LVS compares the layout with ``build/netlist/sense_amp.spice`` directly.
 - **Wiring load moved the decision.** The first routing ran every net on Metal2 tracks to Metal1
   spines left of the rows, in no particular order. Extraction gave 20 to 44 fF a node and strong
   imbalance (lat_n to OUT 10 fF against 0.14 fF for lat_p to OUT_B, drain_n 22.7 fF against
@@ -218,36 +218,43 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
   a dummy at each end). The drains go straight up on two short Metal2 tracks to the resets and
   isolation switches. The latch, the output inverters and the replica chain are PMOS/NMOS
   columns that share their gate poly across one 1.2 um gap, and the replica chain is linked in
-  Metal1 inside that gap. The block is 408 um2 against 2,321 um2 for the first cut, and LVS now
-  matches the schematic less its six ``cparasitic`` wire loads, which ``make layout`` writes as
-  ``build/netlist/sense_amp_drawn.spice``.
+  Metal1 inside that gap. Each SAE switch sits between its stop switches on shared diffusion,
+  so stop_main and stop_aux carry almost no wiring, and each latch reset shares its drain with
+  the isolation switch. The block is 418 um2 against 2,321 um2 for the first cut.
 
   Extracted wiring (``signoff extract``, sum of the C elements on each net):
 
   ============  ======  =========
   Net           fF      Aimed at
   ============  ======  =========
-  drain_p       2.11    3
-  drain_n       2.21    3
-  lat_p         2.84    2
-  lat_n         3.00    2
-  fire          2.73    2
-  rep           0.81    1.5
+  drain_p       2.10    3
+  drain_n       2.17    3
+  lat_p         3.03    2
+  lat_n         3.19    2
+  fire          2.86    2
+  rep           0.83    1.5
+  sharp2        6.39
+  stop_main     0.86
+  stop_aux      0.25
   ============  ======  =========
 
-  The resolve bench now takes VBN from a resistor, two diodes and a MIM capacitor in the deck,
-  so the row holds the amplifier alone. Resolve time for +-8 mV (``signoff sim``, ps):
+  The resolve bench takes VBN from a resistor, two diodes and a MIM capacitor in the deck, so the
+  row holds the amplifier alone. Resolve time for +-8 mV (``signoff sim``, ps):
 
-  =========  =======================  =========================  =========
-  Corner     Schematic, no wire load  Schematic, XCw_* included  Layout
-  =========  =======================  =========================  =========
-  tt         312.7                    334.2                      310.8
-  ss_cold    559.4                    596.9                      560.5
-  ff_hot     223.2                    236.9                      229.7
-  =========  =======================  =========================  =========
+  =========  =========  ======
+  Corner     Schematic  Layout
+  =========  =========  ======
+  tt         319.7      325.3
+  ss_cold    565.4      575.3
+  ff_hot     228.7      262.3
+  =========  =========  ======
 
-- **Latch and fire wiring above the estimate.** lat_p, lat_n and fire stay about 0.7 to 1 fF
+- **Latch and fire wiring above the estimate.** lat_p, lat_n and fire stay about 0.9 to 1.2 fF
   over the 2 fF aimed at. About 1 fF of each latch node is coupling to the other latch node and
-  to lat_tail, mostly between the strips and gates of the cross-coupled devices. fire runs 6 um
-  on Metal2 from the replica chain to the isolation switches. The resolve time is met at every
-  corner regardless, with 40 ps to spare at ss_cold.
+  to lat_tail, mostly between the strips and gates of the cross-coupled devices. fire runs 7 um
+  on Metal2 from the replica chain to the isolation switches. lat_p, lat_n and fire rose by 0.13
+  to 0.19 fF against the layout before the latch resets, which widened the row by 0.4 um on each
+  side.
+- **Long sharp2 wire.** sharp2 leaves the replica chain in row 3 and runs about 22 um (Metal1
+  down the left of the pair row, then a Metal2 track under row 1) to the three stop switches,
+  which gives 6.4 fF. The resolve time is met at every corner, with 25 ps to spare at ss_cold.
