@@ -216,7 +216,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1500 0 0 {name=Mdelay9_p
 l=0.13u
-w=0.3u
+w=0.9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -224,7 +224,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1500 0 0 {name=Mdelay9_n
 l=0.13u
-w=0.15u
+w=0.45u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -232,7 +232,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mdelay10_p
 l=0.13u
-w=2u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -240,7 +240,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1800 0 0 {name=Mdelay10_n
 l=0.13u
-w=1u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -353,8 +353,8 @@ T {as Mdelay1_p} 110 1175 0 0 0.2 0.2 {}
 T {as Mdelay1_n} 810 1175 0 0 0.2 0.2 {}
 T {as Mdelay1_p} 1510 1175 0 0 0.2 0.2 {}
 T {as Mdelay1_n} 110 1475 0 0 0.2 0.2 {}
-T {as Mdelay1_p} 810 1475 0 0 0.2 0.2 {}
-T {as Mdelay1_n} 1510 1475 0 0 0.2 0.2 {}
-T {drives 20 fF of SAE and the clock_gen SAE input} 110 1775 0 0 0.2 0.2 {}
+T {three times minimum, so the output stage gets a sharp edge} 810 1475 0 0 0.2 0.2 {}
+T {half of Mdelay9_p} 1510 1475 0 0 0.2 0.2 {}
+T {drives SAE into the switch and reset gates of four sense amplifiers and wire, about 60 fF} 110 1775 0 0 0.2 0.2 {}
 T {half of Mdelay10_p} 810 1775 0 0 0.2 0.2 {}
 T {SAE along four sense amplifiers, 45 um at 0.2 fF/um} 90 2375 0 0 0.2 0.2 {}
