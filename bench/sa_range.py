@@ -80,7 +80,7 @@ def saturation_margins(table, amplifier, at):
     margins = {"main": [], "aux": []}
     for pair, gates in (("main", ("inp", "inn")), ("aux", ("trimp", "trimn"))):
         for side, gate in zip(("p", "n"), gates):
-            vth = value(f"@n.xsa{amplifier}.xm{pair}_{side}.nsg13_lv_nmos[vth]")
+            vth = value(f"@n.xprobe_{pair}_{side}{amplifier}.nsg13_lv_nmos[vth]")
             if not 0.05 < vth < 1.0:
                 raise measure.MeasureError(f"Vth of {pair}_{side} in amplifier {amplifier} reads {vth:.3f} V")
             margins[pair].append(value(f"v(xsa{amplifier}.drain_{side})") - (value(f"v({gate}{amplifier})") - vth))
@@ -88,11 +88,11 @@ def saturation_margins(table, amplifier, at):
 
 
 def tail_percent(table, start):
-    """Main tail current of amplifier 1 TAIL_DELAY after SAE, over the reference's on a held VBN."""
+    """Tail-source current on VBN TAIL_DELAY after SAE, over that on VBN held at its value before SAE."""
     time = measure.column(table, "time")
     at = start + TAIL_DELAY
-    shared = measure.value_at(time, measure.column(table, "@n.xsa1.xmtail_main.nsg13_lv_nmos[ids]"), at)
-    settled = measure.value_at(time, measure.column(table, "@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"), at)
+    shared = measure.value_at(time, measure.column(table, "@n.xprobe_tail.nsg13_lv_nmos[ids]"), at)
+    settled = measure.value_at(time, measure.column(table, "@n.xprobe_tail_ref.nsg13_lv_nmos[ids]"), at)
     if not settled > 0:
         raise measure.MeasureError(f"the reference tail carries {settled:.3g} A")
     return 100 * shared / settled

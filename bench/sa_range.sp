@@ -1,4 +1,4 @@
-* sense amplifiers at fixed codes for the trim range, with one reference amplifier on a held VBN
+* sense amplifiers at fixed codes for the trim range, with bench probes of their input and tail devices
 .include setup.spice
 .include sense_path.spice
 .include cell_current.spice
@@ -47,27 +47,76 @@ xbuf_code17 code17 a_code17 vdd 0 sg13g2_buf_1
 xbuf_code18 code18 a_code18 vdd 0 sg13g2_buf_1
 xbuf_code19 code19 a_code19 vdd 0 sg13g2_buf_1
 
-* REFERENCE AMPLIFIER
-* Its tail gates sit on a bench source at VBN's value before SAE, so its tail current is the
-* settled one that the shared VBN should give 100 ps after SAE. Its inputs are held at VDD.
+* PROBES
+* Extraction renumbers the drawn amplifier's devices, so Vth and the tail current are read from
+* bench copies of those devices on copies of their terminal voltages. The tail copies sit at
+* 0.3 V of drain, one on VBN and one on VBN held at its value before SAE.
 vbn_hold vbn_ref 0 {vbn_settled}
-vinp_ref inp_ref 0 {vdd}
-vinn_ref inn_ref 0 {vdd}
-xsa_ref inp_ref inn_ref trimp1 trimn1 vbn_ref sae out_ref out_b_ref vdd 0 sense_amp
-xout_ref out_ref out_b_ref dout_ref vdd 0 dout_latch
+vprobe_tail_drain tail_drain 0 0.3
+bprobe_vbn vbn_copy 0 v=v(vbn)
+xprobe_tail tail_drain vbn_copy 0 0 sg13_lv_nmos w=7u l=0.5u ng=7 m=1
+xprobe_tail_ref tail_drain vbn_ref 0 0 sg13_lv_nmos w=7u l=0.5u ng=7 m=1
+bprobe_d_main_p0 d_main_p0 0 v=v(xsa0.drain_p)
+bprobe_g_main_p0 g_main_p0 0 v=v(inp0)
+bprobe_s_main_p0 s_main_p0 0 v=v(xsa0.src_main)
+xprobe_main_p0 d_main_p0 g_main_p0 s_main_p0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_main_n0 d_main_n0 0 v=v(xsa0.drain_n)
+bprobe_g_main_n0 g_main_n0 0 v=v(inn0)
+bprobe_s_main_n0 s_main_n0 0 v=v(xsa0.src_main)
+xprobe_main_n0 d_main_n0 g_main_n0 s_main_n0 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_aux_p0 d_aux_p0 0 v=v(xsa0.drain_p)
+bprobe_g_aux_p0 g_aux_p0 0 v=v(trimp0)
+bprobe_s_aux_p0 s_aux_p0 0 v=v(xsa0.src_aux)
+xprobe_aux_p0 d_aux_p0 g_aux_p0 s_aux_p0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+bprobe_d_aux_n0 d_aux_n0 0 v=v(xsa0.drain_n)
+bprobe_g_aux_n0 g_aux_n0 0 v=v(trimn0)
+bprobe_s_aux_n0 s_aux_n0 0 v=v(xsa0.src_aux)
+xprobe_aux_n0 d_aux_n0 g_aux_n0 s_aux_n0 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+bprobe_d_main_p1 d_main_p1 0 v=v(xsa1.drain_p)
+bprobe_g_main_p1 g_main_p1 0 v=v(inp1)
+bprobe_s_main_p1 s_main_p1 0 v=v(xsa1.src_main)
+xprobe_main_p1 d_main_p1 g_main_p1 s_main_p1 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_main_n1 d_main_n1 0 v=v(xsa1.drain_n)
+bprobe_g_main_n1 g_main_n1 0 v=v(inn1)
+bprobe_s_main_n1 s_main_n1 0 v=v(xsa1.src_main)
+xprobe_main_n1 d_main_n1 g_main_n1 s_main_n1 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_aux_p1 d_aux_p1 0 v=v(xsa1.drain_p)
+bprobe_g_aux_p1 g_aux_p1 0 v=v(trimp1)
+bprobe_s_aux_p1 s_aux_p1 0 v=v(xsa1.src_aux)
+xprobe_aux_p1 d_aux_p1 g_aux_p1 s_aux_p1 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+bprobe_d_aux_n1 d_aux_n1 0 v=v(xsa1.drain_n)
+bprobe_g_aux_n1 g_aux_n1 0 v=v(trimn1)
+bprobe_s_aux_n1 s_aux_n1 0 v=v(xsa1.src_aux)
+xprobe_aux_n1 d_aux_n1 g_aux_n1 s_aux_n1 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+bprobe_d_main_p3 d_main_p3 0 v=v(xsa3.drain_p)
+bprobe_g_main_p3 g_main_p3 0 v=v(inp3)
+bprobe_s_main_p3 s_main_p3 0 v=v(xsa3.src_main)
+xprobe_main_p3 d_main_p3 g_main_p3 s_main_p3 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_main_n3 d_main_n3 0 v=v(xsa3.drain_n)
+bprobe_g_main_n3 g_main_n3 0 v=v(inn3)
+bprobe_s_main_n3 s_main_n3 0 v=v(xsa3.src_main)
+xprobe_main_n3 d_main_n3 g_main_n3 s_main_n3 0 sg13_lv_nmos w=5u l=0.5u ng=2 m=1
+bprobe_d_aux_p3 d_aux_p3 0 v=v(xsa3.drain_p)
+bprobe_g_aux_p3 g_aux_p3 0 v=v(trimp3)
+bprobe_s_aux_p3 s_aux_p3 0 v=v(xsa3.src_aux)
+xprobe_aux_p3 d_aux_p3 g_aux_p3 s_aux_p3 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
+bprobe_d_aux_n3 d_aux_n3 0 v=v(xsa3.drain_n)
+bprobe_g_aux_n3 g_aux_n3 0 v=v(trimn3)
+bprobe_s_aux_n3 s_aux_n3 0 v=v(xsa3.src_aux)
+xprobe_aux_n3 d_aux_n3 g_aux_n3 s_aux_n3 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
 
 .control
 save time sae vbn inp0 inn0 out0 out_b0 trimp0 trimn0 inp1 inn1 out1 out_b1 trimp1 trimn1 inp2 inn2
 + out2 out_b2 trimp2 trimn2 inp3 inn3 out3 out_b3 trimp3 trimn3 xsa0.fire xsa0.drain_p xsa0.drain_n
 + xsa1.fire xsa1.drain_p xsa1.drain_n xsa2.fire xsa2.drain_p xsa2.drain_n xsa3.fire xsa3.drain_p
 + xsa3.drain_n xsa0.lat_p xsa0.lat_n xsa1.lat_p xsa1.lat_n xsa2.lat_p xsa2.lat_n xsa3.lat_p xsa3.lat_n
-+ @n.xsa0.xmmain_p.nsg13_lv_nmos[vth] @n.xsa0.xmmain_n.nsg13_lv_nmos[vth]
-+ @n.xsa0.xmaux_p.nsg13_lv_nmos[vth] @n.xsa0.xmaux_n.nsg13_lv_nmos[vth]
-+ @n.xsa1.xmmain_p.nsg13_lv_nmos[vth] @n.xsa1.xmmain_n.nsg13_lv_nmos[vth]
-+ @n.xsa1.xmaux_p.nsg13_lv_nmos[vth] @n.xsa1.xmaux_n.nsg13_lv_nmos[vth]
-+ @n.xsa3.xmmain_p.nsg13_lv_nmos[vth] @n.xsa3.xmmain_n.nsg13_lv_nmos[vth]
-+ @n.xsa3.xmaux_p.nsg13_lv_nmos[vth] @n.xsa3.xmaux_n.nsg13_lv_nmos[vth]
-+ @n.xsa1.xmtail_main.nsg13_lv_nmos[ids] @n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]
++ @n.xprobe_main_p0.nsg13_lv_nmos[vth] @n.xprobe_main_n0.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_p0.nsg13_lv_nmos[vth] @n.xprobe_aux_n0.nsg13_lv_nmos[vth]
++ @n.xprobe_main_p1.nsg13_lv_nmos[vth] @n.xprobe_main_n1.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_p1.nsg13_lv_nmos[vth] @n.xprobe_aux_n1.nsg13_lv_nmos[vth]
++ @n.xprobe_main_p3.nsg13_lv_nmos[vth] @n.xprobe_main_n3.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_p3.nsg13_lv_nmos[vth] @n.xprobe_aux_n3.nsg13_lv_nmos[vth]
++ @n.xprobe_tail.nsg13_lv_nmos[ids] @n.xprobe_tail_ref.nsg13_lv_nmos[ids]
 run
 set wr_singlescale
 set wr_vecnames
@@ -76,13 +125,13 @@ wrdata range.txt v(sae) v(vbn) v(inp0) v(inn0) v(out0) v(out_b0) v(trimp0) v(tri
 + v(inn3) v(out3) v(out_b3) v(trimp3) v(trimn3) v(xsa0.fire) v(xsa0.drain_p) v(xsa0.drain_n)
 + v(xsa1.fire) v(xsa1.drain_p) v(xsa1.drain_n) v(xsa2.fire) v(xsa2.drain_p) v(xsa2.drain_n)
 + v(xsa3.fire) v(xsa3.drain_p) v(xsa3.drain_n) v(xsa0.lat_p) v(xsa0.lat_n) v(xsa1.lat_p) v(xsa1.lat_n)
-+ v(xsa2.lat_p) v(xsa2.lat_n) v(xsa3.lat_p) v(xsa3.lat_n) @n.xsa0.xmmain_p.nsg13_lv_nmos[vth]
-+ @n.xsa0.xmmain_n.nsg13_lv_nmos[vth] @n.xsa0.xmaux_p.nsg13_lv_nmos[vth]
-+ @n.xsa0.xmaux_n.nsg13_lv_nmos[vth] @n.xsa1.xmmain_p.nsg13_lv_nmos[vth]
-+ @n.xsa1.xmmain_n.nsg13_lv_nmos[vth] @n.xsa1.xmaux_p.nsg13_lv_nmos[vth]
-+ @n.xsa1.xmaux_n.nsg13_lv_nmos[vth] @n.xsa3.xmmain_p.nsg13_lv_nmos[vth]
-+ @n.xsa3.xmmain_n.nsg13_lv_nmos[vth] @n.xsa3.xmaux_p.nsg13_lv_nmos[vth]
-+ @n.xsa3.xmaux_n.nsg13_lv_nmos[vth] @n.xsa1.xmtail_main.nsg13_lv_nmos[ids]
-+ @n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]
++ v(xsa2.lat_p) v(xsa2.lat_n) v(xsa3.lat_p) v(xsa3.lat_n) @n.xprobe_main_p0.nsg13_lv_nmos[vth]
++ @n.xprobe_main_n0.nsg13_lv_nmos[vth] @n.xprobe_aux_p0.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_n0.nsg13_lv_nmos[vth] @n.xprobe_main_p1.nsg13_lv_nmos[vth]
++ @n.xprobe_main_n1.nsg13_lv_nmos[vth] @n.xprobe_aux_p1.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_n1.nsg13_lv_nmos[vth] @n.xprobe_main_p3.nsg13_lv_nmos[vth]
++ @n.xprobe_main_n3.nsg13_lv_nmos[vth] @n.xprobe_aux_p3.nsg13_lv_nmos[vth]
++ @n.xprobe_aux_n3.nsg13_lv_nmos[vth] @n.xprobe_tail.nsg13_lv_nmos[ids]
++ @n.xprobe_tail_ref.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -31,9 +31,9 @@ def range_table(fire=1.3e-9):
         table[f"v(trimp{amplifier})"] = np.full_like(time, 0.95)
         table[f"v(trimn{amplifier})"] = np.full_like(time, 0.85)
         for device, vth in (("main_p", 0.40), ("main_n", 0.42), ("aux_p", 0.45), ("aux_n", 0.47)):
-            table[f"@n.xsa{amplifier}.xm{device}.nsg13_lv_nmos[vth]"] = np.full_like(time, vth)
-    table["@n.xsa1.xmtail_main.nsg13_lv_nmos[ids]"] = ramp(time, SAE, SAE + 200e-12, 0.0, 30e-6)
-    table["@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"] = np.where(time > SAE, 20e-6, 0.0)
+            table[f"@n.xprobe_{device}{amplifier}.nsg13_lv_nmos[vth]"] = np.full_like(time, vth)
+    table["@n.xprobe_tail.nsg13_lv_nmos[ids]"] = ramp(time, SAE, SAE + 200e-12, 0.0, 30e-6)
+    table["@n.xprobe_tail_ref.nsg13_lv_nmos[ids]"] = np.where(time > SAE, 20e-6, 0.0)
     return table
 
 
@@ -92,7 +92,7 @@ class MarginTest(unittest.TestCase):
 
     def test_garbled_threshold_fails(self):
         table = range_table()
-        table["@n.xsa1.xmaux_n.nsg13_lv_nmos[vth]"][:] = 0.0
+        table["@n.xprobe_aux_n1.nsg13_lv_nmos[vth]"][:] = 0.0
         with self.assertRaises(measure.MeasureError):
             sa_range.saturation_margins(table, 1, 1.5e-9)
 
@@ -110,7 +110,7 @@ class TailTest(unittest.TestCase):
 
     def test_dead_reference_fails(self):
         table = range_table()
-        table["@n.xsa_ref.xmtail_main.nsg13_lv_nmos[ids]"][:] = 0.0
+        table["@n.xprobe_tail_ref.nsg13_lv_nmos[ids]"][:] = 0.0
         with self.assertRaises(measure.MeasureError):
             sa_range.tail_percent(table, SAE)
 
