@@ -137,6 +137,25 @@ at code 16, unless a note names a bench.
   596 ps (ss_cold), 340 ps (tt), 242 ps (ff_hot). The sharp2 inverter was widened to drive the
   stop switches, because at first their gates delayed fire by 40 ps.
 
+- **Resolve time over 600 ps at ss_cold.** In sa_trim, whose SAE comes from sae_delay and whose
+  outputs drive dout_latch, +-8 mV at the found code took 642 to 710 ps at ss_cold over 16
+  samples (sign-off run of commit 500fa92, extracted sense amplifier), against 575 ps for the
+  block alone with SAE from a kit buffer. SAE rose from 10 to 90 % in about 250 ps, because
+  sae_delay's 2u/1u output stage, itself driven by a minimum inverter, now drives the switch and
+  reset gates of four amplifiers (about 60 fF with the wire). A sharper fire chain, twice the
+  bias current, narrower output inverters, a wider latch or wider isolation switches each moved
+  the time by less than 30 ps in a trip run of sample 1 (the latch regenerates near 0.5 V at
+  ss_cold, where both of its pairs are barely on). A 0.9u/0.45u stage before a 6u/3u output
+  stage in sae_delay took 70 ps off: 578 and 587 ps in samples 1 and 2 at ss_cold (``signoff
+  sim``). This is the second recorded attempt on resolve_time; the first cut printed 1086.7 ps.
+
+- **Trim range short on the drawn amplifier.** With the extracted layout in the benches,
+  sa_range printed a code-16 offset of -4.9 to -8.1 mV over the corners against about -1.3 mV
+  for the schematic, and the trim range fell to 28.1 mV at tt, the short side of a range centred
+  on the schematic's offset. The drawn block's own asymmetry is not found yet. The ladder's unit
+  step went from 1.66 to 2.05 um of rppd (Rtop and Rbottom shortened to keep the taps where
+  they were), about 24 % more range and step. A 15 % longer step still left 29.64 mV at ff_hot.
+
 Sense-path benches
 ------------------
 
@@ -173,6 +192,14 @@ Sense-path benches
   -6.4 mV and -3.8 mV, and the -8 mV resolve pulses kept landing 1.7 to 2.5 mV short of their
   target. The amplifier itself kept a memory of its last decision (see "Each decision biased
   the next" above), which the latch resets and stop switches remove.
+
+- **Device probes on the extracted netlist.** sa_range read the main and auxiliary devices' Vth
+  and the tail current as ``@n.xsa0.xmmain_p...`` vectors, which the extracted netlist does not
+  have, so every corner stopped with "no such vector" once the benches took the layout. The bench
+  now reads them from kit devices of the same size on copies of the drawn devices' terminal
+  voltages (drain_p, drain_n, src_main and src_aux are labelled in the layout). The tail figure is
+  the tail source's current on VBN 100 ps after SAE over that on VBN held at its value before
+  SAE, both at 0.3 V of drain.
 
 Calibration loop
 ----------------
