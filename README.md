@@ -76,42 +76,52 @@ ladders and bias stay on during calibration even when SLEEP is high.
 
 ## Results
 
-All figures come from schematic simulations (every block as transistors, the calibrator in
-d_cosim). They were printed by the CI run of commit 73a6563 on 2026-12-25: `bash .ci/run` on a
-clean clone with an empty HOME, whose `signoff run signoff/ophel_macro.toml` ended SIGNOFF OPEN
-(9 of 17 rows passed, the rest listed in signoff/pending) after a CI wall time of 4,546 s. The
-run of commit 7036834 before it printed the same sense-amplifier figures. No layout has been
-drawn or extracted yet, so no figure comes from an extracted layout.
+The figures below come from these runs, each on a clean clone or worktree of the commit named.
+Every bench simulates the drawn sense amplifier's extracted netlist (Magic, capacitance only).
+Every other block is a schematic, and the calibrator runs in d_cosim.
 
-| Row | Limit | Figure | Where | Bench |
+- The sign-off run of commit 500fa92 (`signoff run signoff/ophel_macro.toml`, 2026-12-26),
+  stopped by hand once macro_read and 57 of the 80 sa_trim samples had finished, because the
+  trim range had been found short. Its macro_read at fs_hot had not finished after 25 minutes.
+- `signoff sim` runs of the design of commit 4286e00 (commit 500fa92 with the sharper sae_delay
+  output stage and the longer ladder step): sa_range and bitcell_snm at five corners, and
+  sa_trim at ss_cold (16 samples) and fs_hot (8 of 16 samples finished before the run was stopped
+  to free the cores for CI).
+
+| Row | Limit | Figure | Where | Bench and run |
 |---|---|---|---|---|
-| read_access | 2.5 ns max | 2.05 ns (0.90 ns at ff_hot, 1.25 ns at tt) | ss_cold | macro_read, five corners |
-| calibration_cycles | 40 max | 16 cycles | every corner | macro_read |
-| function_corners | 100 % | 100 % of 72 bits a corner | every corner | macro_read |
-| function_typical | 512 bits | 512 bits (64 in each of eight parts) | tt | macro_checkerboard |
-| read_power | 500 uW max | 348 uW (calibrator not counted) | tt | macro_read |
-| read_snm | 120 mV min | 243 mV | fs_hot | bitcell_snm, five corners |
-| trim_range | 30 mV min | 31.6 mV | ss_cold | sa_range, five corners |
-| trim_step (stretch) | 2.5 mV max | 2.44 mV | ff_hot | sa_range, five corners |
-| residual_offset | 4 mV max | 119.75 mV (sf_hot sample 8); worst a corner 59.75 (ss_cold) to 119.75 mV; median sample 7.25 (tt) to 16 mV (ff_hot); 10 of 80 samples within 4 mV; unmet | five corners, 16 samples each | sa_trim |
-| resolve_time | 600 ps max | 1086.7 ps (ss_cold sample 3; 660 ps at best); unmet | ss_cold, 16 samples | sa_trim |
-| untrimmed_offset_sigma (printed) | none | 28.7 mV at tt, up to 38.3 mV | five corners | sa_trim |
-| standby_leakage (stretch) | 0.5 uA max | 3.27 uA (0.64 uA at tt); unmet | ff_hot | macro_read |
+| read_access | 2.5 ns max | 2.08 ns (1.27 ns at tt, 0.90 ns at ff_hot) | ss_cold | macro_read, 500fa92, four corners |
+| calibration_cycles | 40 max | 16 cycles | four corners | macro_read, 500fa92 |
+| function_corners | 100 % | 100 % of 72 bits a corner | four corners | macro_read, 500fa92 |
+| read_power | 500 uW max | 435 uW (calibrator not counted) | tt | macro_read, 500fa92 |
+| residual_offset | 4 mV max | 2.90 mV at ss_cold (16 samples, 4286e00) and 3.08 mV at fs_hot (the 8 samples of 16 that finished, 4286e00); 1.86 mV at tt (16), 2.31 mV at ff_hot (15) and at sf_hot (10) on 500fa92 | five corners | sa_trim |
+| resolve_time | 600 ps max | 597.8 ps (sample 5; the 16 from 572.8 ps up); 642 to 710 ps on 500fa92 | ss_cold, 16 samples | sa_trim, 4286e00 |
+| trim_range | 30 mV min | 31.6 mV (38.7 mV at fs_hot) | ff_hot | sa_range, 4286e00 |
+| read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm, 4286e00 |
+| untrimmed_offset_sigma (printed) | none | 6.5 mV at tt to 8.2 mV at ff_hot | four corners | sa_trim, 500fa92 |
+| trim_step (stretch) | 2.5 mV max | 2.68 mV (tt) to 3.06 mV (fs_hot); unmet | five corners | sa_range, 4286e00 |
+| standby_leakage (stretch) | 0.5 uA max | 3.41 uA (0.72 uA at tt); unmet | ff_hot | macro_read, 500fa92 |
+| function_typical | 512 bits | not run on this design before the final CI | tt | macro_checkerboard |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-The data-line split at SAE is 70 mV at sf_hot and 93 to 98 mV elsewhere (macro_read), inside
-the 30 to 120 mV window of the timing budget. The project's own bitcell mismatch rows (16
-samples a corner) give a smallest read SNM of 211 mV (fs_hot) and a smallest write margin of
-347 mV (ss_cold). sa_range prints an attenuation of 0.47 to 0.48 and a smallest drain margin of
-113 mV (ff_hot). In the same run the five macro_read corners ran side by side with the first
-sense-amplifier samples, and the eight checkerboard parts, started together once those samples
-were done, took 19 to 20 minutes each. Every row that is not met stands in signoff/pending with
-its reason.
+sa_range on 4286e00 prints a code-16 offset of -4.9 mV (ss_cold) to -8.2 mV (ff_hot), against about
+-1.3 mV for the schematic, a preamplifier gain of 1.40 (fs_hot) to 2.48 (ss_cold) at the instant
+fire rises, and a main-pair saturation margin of 74 mV at ss_cold down to -44 mV at fs_hot, where
+the main pair has just left saturation when fire rises. The data-line split at SAE on 500fa92 is
+59.9 mV (sf_hot) to 90.3 mV (ss_cold), and macro_read's kickback figure, the largest loss of
+the split within 300 ps of SAE, is 0 % at the four corners that finished.
+
+The drawn sense amplifier alone (signoff/sense_amp.toml, extracted) passes DRC, LVS and its own
+row: +-8 mV resolves in 325 ps at tt, 575 ps at ss_cold and 262 ps at ff_hot with SAE from a kit
+buffer. Its area is 418 um2.
+
+![Sense amplifier layout](doc/sense_amp_layout.png)
 
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off), ngspice 45 with
-`vlnggen`, Verilator, xschem, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the check
+`vlnggen`, Verilator, xschem, KLayout's Python module (in `$PYTHON_EXE`), and the IHP SG13G2
+kit under `$PDK_ROOT`. `signoff` is the check
 that decides whether the macro is signed off, and only a last line of SIGNOFF PASS from
 `signoff run signoff/ophel_macro.toml` means that it is.
 
@@ -125,6 +135,10 @@ ss_cold and ff_hot:
 
     make test
 
+`make layout` writes build/gds/sense_amp.gds from layout/sense_amp.py, and `make crossings`
+runs each block's shortest bench at the crossings of the specification's ranges outside CI and
+writes doc/crossings.rst.
+
 Both set up what they need on a fresh machine (`.ci/setup`: apt packages where missing and a
 Python environment in build/venv). `bash .ci/run` is the continuous integration: it sets up,
 builds, runs `make test` and `signoff run` on every configuration in signoff/, then prints
@@ -137,34 +151,41 @@ signoff/pending and the wall time of each step.
 | xschem/ | one schematic and symbol a leaf cell, and the xschemrc |
 | spice/ | the hand-written macro top, and the array typed out by `spice/gen_array.py` |
 | rtl/ | the calibrator and its d_cosim wrapper |
-| bench/ | ngspice decks, command benches and their measurement code |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | unit tests of the measurement code and the forced-offset calibration run |
-| doc/ | design review and design failure notes |
+| layout/ | the KLayout script of the sense amplifier and the script that renders its picture |
+| bench/ | ngspice decks, command benches and their measurement code, and the crossing runs |
+| signoff/ | the macro's configuration, the locked limits copy, the drawn sense amplifier's own configuration and the pending list |
+| tests/ | unit tests of the measurement code, the forced-offset calibration run and the planted faults |
+| doc/ | design review, design failure notes, the crossing runs and the layout picture |
 
 `spice/array.spice` and `bench/macro_read_stim.spice` are generated; `make check-generated`
 compares them with their generators' output.
 
 ## Simulation cost
 
-The macro with its bench drivers and loads holds about 4,500 elements, 4,323 of them in the
-macro (2,304 in the array), and 12,744 circuit equations once the device models' internal nodes
-are counted. The cost of a clock cycle was measured on a 30 ns run at tt with the simulator
-options of the benches of that time (reltol=1e-3, trtol=1, gear, rshunt=1e12) and a largest
-step of 100 ps (the benches now allow 200 ps), one ngspice thread: 846 time points and 88.5 s
-of transient analysis, so 14.8 s and about 140 time points a cycle, plus 55 s for the operating
-point. With trtol left at 7 the same run took 9.5 s a cycle, but a nominal calibration then
-ended at the wrong code (see the design failure notes). Device evaluation takes nearly 90 % of
-the analysis time. ngspice's KLU solver cut the macro's matrix factor time to a third and ran a
-sense-path calibration at tt 16 % faster (117 s to 98 s) with the same codes, but it stopped
-macro_read at ff_hot with a timestep too small, so the benches keep the default solver.
+One ngspice thread a run. The figures are CPU seconds from the sign-off run of commit 500fa92
+on the eight cores, unless a line says otherwise.
 
-macro_read runs 54 cycles. Four 16-word checkerboard runs of 84 cycles took 31 minutes each
-with ten simulations sharing the eight cores, over the 25 minutes allowed for one run, so the
-bench splits the 64 words into eight runs of 52 cycles and starts one a core, all eight at once
-on an eight-core machine. Eight copies of the 30 ns macro run side by side took 142 to 149 s
-against 140 s for one alone, so the earlier slowdown came from more simulations than cores, not
-from memory traffic.
+| Bench | Runs in CI | CPU a run | CPU in all |
+|---|---|---|---|
+| sa_trim, 16 samples at five corners | 80 | 256 s (tt) to 302 s (ss_cold), 137 to 151 s of it the calibration | about 370 min |
+| macro_checkerboard, eight parts of 52 cycles | 8 | about 20 min (earlier CI runs) | about 160 min |
+| macro_read, 54 cycles | 5 | 16 to 20 min wall beside other runs; fs_hot did not finish within 25 minutes there | about 95 min |
+| sa_range, five corners, and fault_trim_reversed | 10 | 110 to 125 s (`signoff sim`) | about 20 min |
+| make test: unit tests and three forced-offset calibrations | 3 | about 150 s | about 8 min |
+| bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 min |
+
+That is about 650 CPU minutes, or 80 to 90 minutes of wall time on eight cores, over the
+60 minutes aimed at. sa_trim holds it there: every sample runs a real calibration of four
+amplifiers through the calibrator, which fires SAE in every 5 ns cycle with the four ladders
+(660 of about 1,200 transistors) in the circuit, so it costs about 8 s of CPU a cycle, and the
+trip runs then cost about 4 s a pulse. macro_read slowed from 12 to 15 minutes to 16 to 20
+with the extracted sense amplifier (161 capacitors each), and its limit is now 45 minutes.
+
+The macro with its bench drivers and loads holds about 4,500 elements and 12,744 circuit
+equations. ngspice's KLU solver cut the macro's matrix factor time to a third and ran a
+sense-path calibration 16 % faster, but it stopped macro_read at ff_hot with a timestep too
+small, so the benches keep the default solver. Eight copies of a macro run side by side on the
+eight cores run at nearly the speed of one; more simulations than cores is what slows them.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
