@@ -94,14 +94,14 @@ Every other block is a schematic, and the calibrator runs in d_cosim.
 | calibration_cycles | 40 max | 16 cycles | four corners | macro_read, 500fa92 |
 | function_corners | 100 % | 100 % of 72 bits a corner | four corners | macro_read, 500fa92 |
 | read_power | 500 uW max | 435 uW (calibrator not counted) | tt | macro_read, 500fa92 |
-| residual_offset | 4 mV max | 2.90 mV at ss_cold (16 samples, 4286e00) and 3.08 mV at fs_hot (the 8 samples of 16 that finished, 4286e00); 1.86 mV at tt (16), 2.31 mV at ff_hot (15) and at sf_hot (10) on 500fa92 | five corners | sa_trim |
+| residual_offset | 4 mV max | 3.08 mV at fs_hot, 2.90 mV at ss_cold, 2.32 mV at tt, 2.08 mV at ff_hot (16 samples each), 2.62 mV over the 11 sf_hot samples that finished; five sf_hot samples stopped with decisions out of order (signoff/pending) | five corners | sa_trim, CI run of 125bce8 |
 | resolve_time | 600 ps max | 597.8 ps (sample 5; the 16 from 572.8 ps up); 642 to 710 ps on 500fa92 | ss_cold, 16 samples | sa_trim, 4286e00 |
 | trim_range | 30 mV min | 31.6 mV (38.7 mV at fs_hot) | ff_hot | sa_range, 4286e00 |
 | read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm, 4286e00 |
 | untrimmed_offset_sigma (printed) | none | 6.5 mV at tt to 8.2 mV at ff_hot | four corners | sa_trim, 500fa92 |
 | trim_step (stretch) | 2.5 mV max | 2.68 mV (tt) to 3.06 mV (fs_hot); unmet | five corners | sa_range, 4286e00 |
 | standby_leakage (stretch) | 0.5 uA max | 3.41 uA (0.72 uA at tt); unmet | ff_hot | macro_read, 500fa92 |
-| function_typical | 512 bits | not run on this design before the final CI | tt | macro_checkerboard |
+| function_typical | 512 bits | 512 bits | tt | macro_checkerboard, CI run of 125bce8 |
 | model_agreement, logic and flow rows | | not built yet | | |
 
 sa_range on 4286e00 prints a code-16 offset of -4.9 mV (ss_cold) to -8.2 mV (ff_hot), against about
