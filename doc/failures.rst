@@ -201,6 +201,12 @@ Sense-path benches
   the tail source's current on VBN 100 ps after SAE over that on VBN held at its value before
   SAE, both at 0.3 V of drain.
 
+- **Decisions out of order at sf_hot.** In the CI run of commit 125bce8, five of the 16 sa_trim
+  samples at sf_hot stopped: near the trip point the search saw decision 0 at -1.21 mV above
+  decision 1 at -1.54 mV (sample 1), which it refuses as a broken search, so residual_offset had
+  no value there. The other 75 samples gave 3.08 mV at worst. The search is to take an order
+  error of a fraction of a millivolt as the resolution of the trip point; not done yet.
+
 Calibration loop
 ----------------
 

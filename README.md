@@ -174,8 +174,8 @@ on the eight cores, unless a line says otherwise.
 | make test: unit tests and three forced-offset calibrations | 3 | about 150 s | about 8 min |
 | bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 min |
 
-That is about 650 CPU minutes, or 80 to 90 minutes of wall time on eight cores, over the
-60 minutes aimed at. sa_trim holds it there: every sample runs a real calibration of four
+That is about 650 CPU minutes. The CI run of commit 125bce8 took 5,554 s (92.6 minutes) on
+eight cores, over the 60 minutes aimed at. sa_trim holds it there: every sample runs a real calibration of four
 amplifiers through the calibrator, which fires SAE in every 5 ns cycle with the four ladders
 (660 of about 1,200 transistors) in the circuit, so it costs about 8 s of CPU a cycle, and the
 trip runs then cost about 4 s a pulse. macro_read slowed from 12 to 15 minutes to 16 to 20
