@@ -108,11 +108,17 @@ def mean_current(time, currents, start, stop):
     return float(np.trapezoid(current, grid) / (stop - start))
 
 
-def split_at(time, sense_enable, positive, negative, start, stop, vdd):
-    """Absolute data-line split at the first 50 % rise of sense enable within a window."""
+def sense_enable_rise(time, sense_enable, start, stop, vdd):
+    """First 50 % rise of sense enable within a window."""
     fire = first_crossing(time, sense_enable, vdd / 2, True, start, stop)
     if fire is None:
         raise MeasureError(f"sense enable does not fire between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return fire
+
+
+def split_at(time, sense_enable, positive, negative, start, stop, vdd):
+    """Absolute data-line split at the first 50 % rise of sense enable within a window."""
+    fire = sense_enable_rise(time, sense_enable, start, stop, vdd)
     return abs(value_at(time, positive, fire) - value_at(time, negative, fire))
 
 
@@ -121,9 +127,7 @@ def kickback_share(time, sense_enable, positive, negative, start, stop, vdd, win
 
     The cell only widens the split, so a loss comes from the sense amplifier kicking the lines.
     """
-    fire = first_crossing(time, sense_enable, vdd / 2, True, start, stop)
-    if fire is None:
-        raise MeasureError(f"sense enable does not fire between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    fire = sense_enable_rise(time, sense_enable, start, stop, vdd)
     split = value_at(time, positive, fire) - value_at(time, negative, fire)
     if split == 0:
         raise MeasureError(f"no split at sense enable {fire * 1e9:.3f} ns")
