@@ -99,6 +99,12 @@ class Search:
     of the interpolated trip point, spaced by a sixteenth of the bracket or by delta. The search
     is done once the bracket is no wider than tolerance, or, where clipped, once the trip point is
     known to lie beyond the window edge, which is then its value.
+
+    Near its trip point a comparator may decide 0 slightly above a differential at which it
+    decided 1, since its decision is resolved no finer than a fraction of a millivolt. Such
+    decisions out of order are the trip point's resolution: where the highest 0 lies above the
+    lowest 1 by no more than tolerance, the trip point is the middle of that overlap and the search
+    is done. A wider overlap is a comparator that does not switch at one point, and raises.
     """
 
     def __init__(self, first, window, delta, tolerance, limit, clipped):
@@ -119,9 +125,16 @@ class Search:
         ones = [point for point in self.points if point.decision == 1]
         low = max(zeros, key=lambda point: point.differential, default=None)
         high = min(ones, key=lambda point: point.differential, default=None)
-        if low is not None and high is not None and low.differential >= high.differential:
+        if low is not None and high is not None and low.differential - high.differential > self.tolerance:
             raise ValueError(f"decision 0 at {low.differential:.6g} lies above decision 1 at {high.differential:.6g}")
         return low, high
+
+    def overlap(self):
+        """The middle of the highest 0 and the lowest 1 where they are out of order, else None."""
+        low, high = self.bracket()
+        if low is not None and high is not None and low.differential >= high.differential:
+            return (low.differential + high.differential) / 2
+        return None
 
     def beyond(self):
         """+1 or -1 where the trip point is known to lie beyond that window edge, else 0."""
@@ -140,6 +153,8 @@ class Search:
 
     def value(self):
         low, high = self.bracket()
+        if self.overlap() is not None:
+            return self.overlap()
         if low is not None and high is not None:
             if high.differential - low.differential > self.tolerance:
                 raise ValueError("the search is not done")
@@ -150,6 +165,8 @@ class Search:
 
     def estimate(self):
         low, high = self.bracket()
+        if self.overlap() is not None:
+            return self.overlap()
         if low is not None and high is not None:
             return crossing(low, high, self.limit)
         return 0.0

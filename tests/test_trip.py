@@ -154,6 +154,29 @@ class SearchTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             search.add(point(3e-3, 5e-3))
 
+    def overlapping(self, spread, ones_first):
+        """A search whose highest 0 lies spread above its lowest 1, centred on -1.372 mV."""
+        search = trip.Search(4e-3, 16e-3, 0.5e-3, 1e-3, 0.15, True)
+        zeros = [point(-4e-3, 0.0), point(-1.372e-3 + spread / 2, 0.0)]
+        ones = [point(4e-3, -8e-3), point(-1.372e-3 - spread / 2, -8e-3)]
+        for found in (ones + zeros if ones_first else zeros + ones):
+            search.add(found)
+        return search
+
+    def test_decisions_out_of_order_within_tolerance_give_the_middle(self):
+        for ones_first in (True, False):
+            search = self.overlapping(0.33e-3, ones_first)
+            self.assertTrue(search.done())
+            self.assertAlmostEqual(search.value(), -1.372e-3, delta=1e-9)
+            self.assertAlmostEqual(search.estimate(), -1.372e-3, delta=1e-9)
+            search = self.overlapping(0.9e-3, ones_first)
+            self.assertAlmostEqual(search.value(), -1.372e-3, delta=1e-9)
+
+    def test_decisions_out_of_order_beyond_tolerance_fail(self):
+        for ones_first in (True, False):
+            with self.assertRaises(ValueError):
+                self.overlapping(1.2e-3, ones_first)
+
     def test_garbled_point_fails(self):
         with self.assertRaises(ValueError):
             trip.Point(1e-3, np.zeros(10), 0.5)
