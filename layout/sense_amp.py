@@ -64,6 +64,10 @@ P_TOP = 7.0             # top of every PMOS active in row 3
 GAP = 1.2               # row 3 to row 4, holds the shared gate poly and two Metal2 tracks
 N_BOTTOM = P_TOP + GAP
 N_TOP = N_BOTTOM + 3.0
+# Bottom of the substrate tie above row 4. It sits 1.9 um above the NMOS active, not 1.4, so the
+# upper latch track (lat_n) no longer couples to it: a latch node's wiring to VSS shifts the
+# amplifier's offset by about 25 mV a femtofarad.
+ROW4_TIE = N_TOP + 1.9
 LEFT = -10.31
 RIGHT = 10.1
 VSS_SPINE = -10.01
@@ -223,7 +227,7 @@ class Builder:
 
     def ties(self):
         self.tie('ptap1', LEFT, TIE_TOP - 0.6, RIGHT, TIE_TOP)
-        self.tie('ptap1', LEFT, N_TOP + 1.4, 8.6, N_TOP + 2.4)
+        self.tie('ptap1', LEFT, ROW4_TIE, 8.6, ROW4_TIE + 1.0)
         self.tie('ptap1', -4.69, ROW2_Y, -3.69, ROW2_Y + 2.5)
         self.tie('ptap1', 5.45, ROW2_Y, 6.45, ROW2_Y + 2.5)
         self.tie('ntap1', 5.01, P_TOP - 2.0, 6.01, P_TOP)
@@ -504,7 +508,7 @@ class Builder:
 
         # VSS strips of row 4 up to the top tie strip
         for x, bottom in vss_xs:
-            self.strip(x, bottom, N_TOP + 1.5)
+            self.strip(x, bottom, ROW4_TIE + 0.1)
 
     # LATCH
     def latch(self):
@@ -536,8 +540,12 @@ class Builder:
         # cross-coupling above row 4: lat_p on the lower track, lat_n on the upper
         tracks = ((-0.63, lat_p_y, cross_nn.gates[0], 0.2, (0, 0.125, 0, 0), 'lat_p'),
                   (0.63, lat_n_y, cross_np.gates[0], -0.2, (0, 0, 0, 0.115), 'lat_n'))
+        # Both drain strips and both gate risers reach the upper track, so lat_p carries the same
+        # Metal1 and poly as lat_n; with lat_p's stopping at its own track, lat_n had 0.22 fF more
+        # to VSS and the amplifier an offset of -6.2 mV at tt.
         for strip_x, y, gate, pad_x, grow, net in tracks:
-            self.strip(strip_x, N_TOP, y)
+            self.strip(strip_x, N_TOP, lat_n_y)
+            self.box('GatPoly', gate - 0.125, N_TOP, gate + 0.125, lat_n_y)
             self.via(strip_x, y)
             self.gate_contact(pad_x, y, gate, 0.25, N_TOP, via=True, grow=grow)
             self.m2(strip_x, y, pad_x, y)
@@ -545,10 +553,10 @@ class Builder:
 
     # ROW 5: REPLICA TAIL
     def replica_tail(self):
-        y = N_TOP + 2.8
+        y = ROW4_TIE + 1.4
         tail = self.place('Mtail_rep', -8.53, y)
         for x in tail.strips[0::2]:
-            self.strip(x, y, N_TOP + 2.3)
+            self.strip(x, y, ROW4_TIE + 0.9)
         track_y = y + 0.5
         for x in tail.strips[1::2]:
             self.via(x, track_y)
@@ -568,7 +576,7 @@ class Builder:
 
     # EDGE SPINES
     def spines(self):
-        self.m1(VSS_SPINE, TIE_TOP - 0.3, VSS_SPINE, N_TOP + 1.9, 0.3)
+        self.m1(VSS_SPINE, TIE_TOP - 0.3, VSS_SPINE, ROW4_TIE + 0.5, 0.3)
         self.m1(9.8, TIE_TOP - 0.3, 9.8, ROW2_Y + 1.25, 0.3)
         self.m1(9.2, ROW1_Y - PAD_RISE, 9.2, self.vbn_top, 0.29)
         self.via(9.2, ROW1_Y - PAD_RISE)
