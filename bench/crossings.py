@@ -156,6 +156,15 @@ def rst_table(header, lines):
     return "\n".join([rule, format_line(header), rule, *map(format_line, lines), rule])
 
 
+def netlists_text(config):
+    """Which blocks the runs simulate from their extracted layout, from the configuration's cells."""
+    drawn = sorted(cell["name"] for cell in config.get("cell", []) if "layout" in cell)
+    if not drawn:
+        return "Every figure comes from the schematic, as no layout is extracted yet."
+    return (f"Every bench simulates the extracted netlist of the drawn {', '.join(drawn)}; the other "
+            "blocks are schematics.")
+
+
 def write_note(path, config, corners, benches, rows, results, not_run, remarks):
     rows_of = {bench: [row for row in rows if row["figure"].split(".", 1)[0] == bench] for bench in benches}
     corner_of = {corner["name"]: corner for corner in config["corner"]}
@@ -170,7 +179,7 @@ def write_note(path, config, corners, benches, rows, results, not_run, remarks):
         "block's shortest bench once at the crossings of the specification's ranges below, outside CI "
         "and outside sign-off, with the limits of the locked rows. ``make crossings`` runs them through "
         f"``signoff sim`` with bench/crossings.toml, at most {jobs} simulations at a time, and writes this "
-        "note. Every figure comes from the schematic, as no layout is extracted yet.", 96), ""]
+        f"note. {netlists_text(config)}", 96), ""]
     commits = sorted({run["commit"] for run in runs})
     if runs:
         first = min(run["started"] for run in runs)
