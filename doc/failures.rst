@@ -152,9 +152,22 @@ at code 16, unless a note names a bench.
 - **Trim range short on the drawn amplifier.** With the extracted layout in the benches,
   sa_range printed a code-16 offset of -4.9 to -8.1 mV over the corners against about -1.3 mV
   for the schematic, and the trim range fell to 28.1 mV at tt, the short side of a range centred
-  on the schematic's offset. The drawn block's own asymmetry is not found yet. The ladder's unit
+  on the schematic's offset. The drawn block's own asymmetry is traced under Layout below. The ladder's unit
   step went from 1.66 to 2.05 um of rppd (Rtop and Rbottom shortened to keep the taps where
   they were), about 24 % more range and step. A 15 % longer step still left 29.64 mV at ff_hot.
+
+- **Three items of the plan's budget table unmet.** ``signoff sim signoff/ophel_macro.toml
+  sa_range`` on the design with the balanced latch tracks (extracted sense amplifier, five
+  corners) prints a preamplifier gain at fire of 1.38 (fs_hot), 1.52 (ff_hot), 1.64 (sf_hot),
+  1.95 (tt) and 2.52 (ss_cold) against at least 2; a main-pair saturation margin at fire of
+  -42.3 mV at fs_hot, where the latch fires just after the main pair has left saturation (7.9 mV
+  at ff_hot, 38 to 76 mV elsewhere); and a tail current 100 ps after SAE of 122.8 % (ff_hot) to
+  149.5 % (tt) of the current with VBN held at its value before SAE, against within 5 %. The
+  last means that VBN rises at SAE rather than sagging: when the series switches close, the
+  tails' drains jump from ground to the common source and couple up VBN through the tail
+  devices' drain overlap, for all four amplifiers at once. The rows these items serve
+  (residual_offset, resolve_time, trim_range) are met, because the calibration sees the same
+  gain and the same VBN step as a read; no fix has been tried yet.
 
 Sense-path benches
 ------------------
@@ -201,11 +214,23 @@ Sense-path benches
   the tail source's current on VBN 100 ps after SAE over that on VBN held at its value before
   SAE, both at 0.3 V of drain.
 
-- **Decisions out of order at sf_hot.** In the CI run of commit 125bce8, five of the 16 sa_trim
-  samples at sf_hot stopped: near the trip point the search saw decision 0 at -1.21 mV above
-  decision 1 at -1.54 mV (sample 1), which it refuses as a broken search, so residual_offset had
-  no value there. The other 75 samples gave 3.08 mV at worst. The search is to take an order
-  error of a fraction of a millivolt as the resolution of the trip point; not done yet.
+- **Decisions out of order at sf_hot.** In the CI run of commit 125bce8, four of the 16 sa_trim
+  samples at sf_hot (1, 2, 10 and 16) stopped: near the trip point the search saw decision 0
+  above decision 1, by 0.33 to 0.46 mV (sample 1: 0 at -1.207 mV, 1 at -1.537 mV), which it
+  refused as a broken search, so residual_offset had no value there. An overlap that small is
+  the resolution of the trip point, not a comparator that switches twice. The search now takes
+  the middle of an overlap no wider than its tolerance (1 mV for the trip points at the found
+  code, 4 mV for the untrimmed offset) as the trip point and is done; a wider overlap still
+  stops it. Rerun at sf_hot (``signoff sim``, commit of this fix): sample 1 gave 1.372 mV, the
+  middle of its overlap.
+- **Operating point failed at sf_hot, sample 5.** The fifth sf_hot sample of the same CI run
+  stopped in the calibration deck with "Transient op failed, timestep too small": gmin
+  stepping, source stepping and the transient operating point all failed with the default
+  solver, and again with 500 iterations and 100 gmin and source steps. With KLU the operating
+  point converged at once. On trip run 0 of sample 2 at tt, KLU gave the same differentials at
+  SAE and the same latch imbalances to the microvolt, in 14 % less CPU (35.1 against 40.8 s). The
+  sense-path decks of sa_trim (the calibration and the trip runs) now use KLU; sa_range and the
+  macro's decks keep the default solver, on which they run through.
 
 Calibration loop
 ----------------
@@ -243,6 +268,30 @@ Tools and flow
   faster with the same codes, but in CI it stopped macro_read at ff_hot at 25.9 ns with a
   timestep too small, where the default solver had run that corner through. The options keep
   the default solver.
+- **sa_trim still over its CPU budget, three attempts.** Finding 21 of the design review asks for
+  at most 90 s of CPU a sample; the CI run of commit 125bce8 measured 256 s (tt) to 302 s
+  (ss_cold), and CI took 92.6 minutes. Attempt 1 (above, under Sense-path benches) ran the wake
+  cycles at a 2.5 ns period and interpolated the trip points, from about 330 s to 250 to 264 s.
+  Attempt 2 looked for the cost. ngspice's accounting of trip run 0 of sample 2 at tt (one
+  thread, alone) gives 1,063 time points, 4,759 Newton iterations and 20.0 s of device load in
+  26.1 s of transient analysis, so the kit's PSP devices set the cost. With the PMOS trees of the
+  four trim DACs taken out of a copy of that run (560 of about 1,270 transistors), it took 15.0 s
+  instead of 36.9 s. A voltage-mode R-2R DAC of 35 transistors, fed from the same rppd divider,
+  was tried in a hand deck at tt in place of the trees: the R-2R loads the divider's taps with a
+  current that changes with the code, and the step of TRIMP - TRIMN ran from 2.2 to 10.7 mV with
+  30 kohm units, and from 5.1 to 6.1 mV even with ideal 300 kohm resistors, against a constant
+  6.08 mV for the ladder. Taps stiff enough would need about twenty times the ladder current, so
+  the ladder and its trees stay. A decoded one-hot selector needs 32 switches an output plus a
+  decoder, more transistors than the tree. Attempt 3 tried simulator settings on the same trip
+  run: a largest step of 200 ps saved 14 % but moved the differentials at SAE by up to 0.08 mV;
+  trapezoidal integration saved 24 % but changed the latch traces by up to 0.1 V; device bypass
+  changed nothing (the kit's OSDI models are not bypassed); KLU saved 14 % with the same figures
+  and was taken for the sense-path decks (above). On a 40 ns run of the whole macro KLU saved
+  15 % (matrix factor time 18.7 s to 6.0 s, of which device load is 128 s in 155 s); the
+  macro's decks keep the default solver, on which macro_read runs through at ff_hot. A sample
+  still costs more than 200 s of CPU, so the 90 s and the 60 minutes of CI stay unmet with the
+  four ladders in every sense-path run; the calibration alone simulates 68 ns at about 2 s of
+  CPU a nanosecond.
 - **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
   verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
   run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the
@@ -334,6 +383,22 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
 - **Long sharp2 wire.** sharp2 leaves the replica chain in row 3 and runs about 22 um (Metal1
   down the left of the pair row, then a Metal2 track under row 1) to the three stop switches,
   which gives 6.4 fF. The resolve time is met at every corner, with 25 ps to spare at ss_cold.
+- **Offset of the drawn amplifier.** With the compact layout, sa_range printed a code-16 offset
+  of -4.9 mV (ss_cold) to -8.2 mV (ff_hot) against about -1.3 mV for the schematic, and the
+  ladder step had to grow by a quarter to keep 30 mV of trim range. Runs of bench/sa_range.py at
+  tt without mismatch, on copies of the extracted netlist of the CI run of commit 125bce8, traced
+  it (offset_code16_mv): as extracted -6.19 mV; without the capacitors between signal nets
+  -7.24 mV; without any extracted capacitor -1.45 mV; without the signal-net capacitors and with
+  0.216 fF added from lat_p to VSS -1.79 mV; with 0.072 fF added to drain_p instead -6.68 mV, and
+  0.169 fF to OUT -7.24 mV. The cause is the latch nodes' wiring to VSS: 1.74 fF on lat_n against
+  1.52 fF on lat_p, about 25 mV of offset a femtofarad. lat_n's Metal2 track is the upper of the
+  two above row 4, 0.35 um from the Metal1 of the substrate tie, and its drain strip and gate
+  riser reach up to it (swapping the tracks moved the excess to lat_p). The tie now starts 0.5 um
+  higher, and lat_p's drain strip and gate riser rise to the upper track as lat_n's do: lat_p
+  1.56 fF and lat_n 1.65 fF to VSS and VDD (3.13 and 3.16 fF in all), and the offset at tt -3.38 mV
+  in the same hand run (-3.10 mV with the tie 1.0 um higher). The block is 428 um2. Alone
+  (``signoff run signoff/sense_amp.toml``) +-8 mV now resolves in 308.4 ps at tt, 550.9 ps at
+  ss_cold and 220.4 ps at ff_hot. The remaining 0.09 fF to VSS on lat_n is not traced.
 
 Crossings
 ---------
