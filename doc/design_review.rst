@@ -115,7 +115,9 @@ covers it.
        threshold fires 0.45 to 0.5 V down at fs_hot, after the main pair has left saturation.
      - serious
      - A replica of the tail current on a small node fires the latch at a fall set by the current
-       and capacitance ratio and half of VDD, not by a threshold.
+       and capacitance ratio and half of VDD, not by a threshold. Not met at fs_hot: the main-pair
+       margin at fire is -42.3 mV there, and the gain at fire 1.38 (fs_hot) to 2.52 (ss_cold)
+       against at least 2 (Design failures, Sense amplifier, second design).
      - sa_range prints ``main_margin_mv`` and ``aux_margin_mv`` at the decision at codes 0, 15
        and 31, at five corners and in ``make crossings``
    * - 15
@@ -137,7 +139,9 @@ covers it.
      - Tails switched at their gates take their gate charge from the shared VBN at every SAE, so
        VBN sags and the tail current falls at ss_cold.
      - serious
-     - Series switches under the tail sources, whose gates stay on VBN.
+     - Series switches under the tail sources, whose gates stay on VBN. VBN no longer sags, but
+       it rises at SAE: the tail current 100 ps after SAE is 122.8 to 149.5 % of settled against
+       within 5 % (Design failures, Sense amplifier, second design); not mended yet.
      - sa_range prints ``tail_current_pct`` 100 ps after SAE with four amplifiers on one
        sa_bias; resolve_time
    * - 18
@@ -160,7 +164,9 @@ covers it.
      - sa_trim cost about 4.5 CPU minutes a sample, so its 80 samples held the eight cores for
        most of CI.
      - serious
-     - Fewer and shorter trip runs, several searches a run.
+     - Fewer and shorter trip runs, several searches a run. Not met: a sample still costs 231 to
+       301 s of CPU, because the four ladders' PMOS trees hold 560 of about 1,270 transistors in
+       every sense-path run; the attempts are in Design failures, Tools and flow.
      - the README's cost table and the wall time that ``.ci/run`` prints
    * - 22
      - macro_read at ss, 1.08 V, 85 C stopped with a timestep too small during calibration, and
