@@ -403,9 +403,11 @@ These were met while drawing the sense amplifier with ``layout/sense_amp.py``.
 Crossings
 ---------
 
-The crossings of the specification's ranges are run by ``make crossings`` (see
-doc/crossings.rst). On commit 88d9419 macro_read ran through at all five crossings with every
-row met, so no stop is left to mend. Two findings remain.
+The crossings of the specification's ranges are run by ``make crossings`` (see the Crossings
+note). On commit 88d9419 macro_read ran through at all five crossings with every row met, and
+on commit 771dc54 (extracted sense amplifier with balanced latch tracks, the longer ladder step
+and the two-stage sae_delay output) every bench ran through at every crossing with every row
+met. Two findings of the first run are below.
 
 - **Timestep too small at ss, 1.08 V, 85 C.** On an earlier commit macro_read stopped at this
   crossing with "timestep too small" at 42 ns, during calibration. On 88d9419 the same crossing
@@ -422,4 +424,6 @@ row met, so no stop is left to mend. Two findings remain.
   lowers the cell current, and the split grows at about 480 mV/ns at ff_hot_low against
   900 mV/ns at ff_cold_high. We propose to time SAE from a replica bitline, or else to add
   delay to sae_delay and check the access time at ss_hot_low (2.01 ns against 2.5 ns), before
-  the corners count as closed.
+  the corners count as closed. On commit 771dc54 the smallest split at ff_hot_low is 54.2 mV and at
+  ff_hot_wcs 51.4 mV, after sae_delay gained its 0.9u/0.45u stage before a 6u/3u output stage;
+  access at ss_hot_low is 2.02 ns. No replica bitline was added.
