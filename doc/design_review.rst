@@ -107,7 +107,9 @@ covers it.
        38.3 mV, residual up to 119.75 mV.
      - serious
      - The preamplifier integrates on its drains, and a latch isolated from the drains decides
-       once they have fallen 0.15 to 0.22 V (gain 1.4 to 2.5 in hand runs).
+       once they have fallen 0.15 to 0.22 V (gain 1.4 to 2.5 in hand runs). The untrimmed sigma
+       fell to 6.07 to 10.71 mV (CI run of commit 6adcd67), still over the plan's 7 mV at four
+       corners; the residual is met.
      - sa_range prints ``preamp_gain`` at every corner; sa_trim prints ``untrimmed_offset_mv``
        (the untrimmed_offset_sigma row) and ``residual_offset_mv``
    * - 14

@@ -156,9 +156,11 @@ at code 16, unless a note names a bench.
   step went from 1.66 to 2.05 um of rppd (Rtop and Rbottom shortened to keep the taps where
   they were), about 24 % more range and step. A 15 % longer step still left 29.64 mV at ff_hot.
 
-- **Three items of the plan's budget table unmet.** ``signoff sim signoff/ophel_macro.toml
-  sa_range`` on the design with the balanced latch tracks (extracted sense amplifier, five
-  corners) prints a preamplifier gain at fire of 1.38 (fs_hot), 1.52 (ff_hot), 1.64 (sf_hot),
+- **Four items of the plan's budget table unmet.** The untrimmed offset is 6.07 mV (ss_cold) to
+  10.71 mV (ff_hot) one sigma over 16 samples a corner, 7.19 mV at tt, against at most 7 mV
+  (sa_trim, CI run of commit 6adcd67; amplifier 0 of each sample). ``signoff sim
+  signoff/ophel_macro.toml sa_range`` on the design with the balanced latch tracks (extracted
+  sense amplifier, five corners, the same figures in that CI run) prints a preamplifier gain at fire of 1.38 (fs_hot), 1.52 (ff_hot), 1.64 (sf_hot),
   1.95 (tt) and 2.52 (ss_cold) against at least 2; a main-pair saturation margin at fire of
   -42.3 mV at fs_hot, where the latch fires just after the main pair has left saturation (7.9 mV
   at ff_hot, 38 to 76 mV elsewhere); and a tail current 100 ps after SAE of 122.8 % (ff_hot) to
@@ -167,7 +169,8 @@ at code 16, unless a note names a bench.
   tails' drains jump from ground to the common source and couple up VBN through the tail
   devices' drain overlap, for all four amplifiers at once. The rows these items serve
   (residual_offset, resolve_time, trim_range) are met, because the calibration sees the same
-  gain and the same VBN step as a read; no fix has been tried yet.
+  gain and the same VBN step as a read, and the trim covers the wider offsets; no fix has been
+  tried yet.
 
 Sense-path benches
 ------------------
@@ -222,7 +225,8 @@ Sense-path benches
   the middle of an overlap no wider than its tolerance (1 mV for the trip points at the found
   code, 4 mV for the untrimmed offset) as the trip point and is done; a wider overlap still
   stops it. Rerun at sf_hot (``signoff sim``, commit of this fix): sample 1 gave 1.372 mV, the
-  middle of its overlap.
+  middle of its overlap. In the CI run of commit 6adcd67 every one of the 80 samples gave a
+  figure, worst 3.32 mV (fs_hot sample 14).
 - **Operating point failed at sf_hot, sample 5.** The fifth sf_hot sample of the same CI run
   stopped in the calibration deck with "Transient op failed, timestep too small": gmin
   stepping, source stepping and the transient operating point all failed with the default
@@ -291,7 +295,8 @@ Tools and flow
   macro's decks keep the default solver, on which macro_read runs through at ff_hot. A sample
   still costs more than 200 s of CPU, so the 90 s and the 60 minutes of CI stay unmet with the
   four ladders in every sense-path run; the calibration alone simulates 68 ns at about 2 s of
-  CPU a nanosecond.
+  CPU a nanosecond. In the CI run of commit 6adcd67 a sample took 227 to 346 s of CPU and CI
+  took 91.5 minutes.
 - **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
   verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
   run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the

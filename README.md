@@ -76,44 +76,44 @@ ladders and bias stay on during calibration even when SLEEP is high.
 
 ## Results
 
-The figures below come from these runs, each on a clean clone or worktree of the commit named.
-Every bench simulates the drawn sense amplifier's extracted netlist (Magic, capacitance only).
-Every other block is a schematic, and the calibrator runs in d_cosim.
+Every figure below comes from the CI run of commit 6adcd67 (`bash .ci/run` on a clean clone with
+an empty HOME, 2026-12-26, 5,490 s, SIGNOFF OPEN for signoff/ophel_macro.toml and SIGNOFF PASS
+for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the drawn
+sense amplifier's extracted netlist (Magic, capacitance only); every other block is a schematic,
+and the calibrator runs in d_cosim.
 
-- The sign-off run of commit 500fa92 (`signoff run signoff/ophel_macro.toml`, 2026-12-26),
-  stopped by hand once macro_read and 57 of the 80 sa_trim samples had finished, because the
-  trim range had been found short. Its macro_read at fs_hot had not finished after 25 minutes.
-- `signoff sim` runs of the design of commit 4286e00 (commit 500fa92 with the sharper sae_delay
-  output stage and the longer ladder step): sa_range and bitcell_snm at five corners, and
-  sa_trim at ss_cold (16 samples) and fs_hot (8 of 16 samples finished before the run was stopped
-  to free the cores for CI).
-
-| Row | Limit | Figure | Where | Bench and run |
+| Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| read_access | 2.5 ns max | 2.08 ns (1.27 ns at tt, 0.90 ns at ff_hot) | ss_cold | macro_read, 500fa92, four corners |
-| calibration_cycles | 40 max | 16 cycles | four corners | macro_read, 500fa92 |
-| function_corners | 100 % | 100 % of 72 bits a corner | four corners | macro_read, 500fa92 |
-| read_power | 500 uW max | 435 uW (calibrator not counted) | tt | macro_read, 500fa92 |
-| residual_offset | 4 mV max | 3.08 mV at fs_hot, 2.90 mV at ss_cold, 2.32 mV at tt, 2.08 mV at ff_hot (16 samples each), 2.62 mV over the 11 sf_hot samples that finished; five sf_hot samples stopped with decisions out of order (signoff/pending) | five corners | sa_trim, CI run of 125bce8 |
-| resolve_time | 600 ps max | 597.8 ps (sample 5; the 16 from 572.8 ps up); 642 to 710 ps on 500fa92 | ss_cold, 16 samples | sa_trim, 4286e00 |
-| trim_range | 30 mV min | 31.6 mV (38.7 mV at fs_hot) | ff_hot | sa_range, 4286e00 |
-| read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm, 4286e00 |
-| untrimmed_offset_sigma (printed) | none | 6.5 mV at tt to 8.2 mV at ff_hot | four corners | sa_trim, 500fa92 |
-| trim_step (stretch) | 2.5 mV max | 2.68 mV (tt) to 3.06 mV (fs_hot); unmet | five corners | sa_range, 4286e00 |
-| standby_leakage (stretch) | 0.5 uA max | 3.41 uA (0.72 uA at tt); unmet | ff_hot | macro_read, 500fa92 |
-| function_typical | 512 bits | 512 bits | tt | macro_checkerboard, CI run of 125bce8 |
+| read_access | 2.5 ns max | 2.01 ns (1.23 ns at tt, 0.88 ns at ff_hot) | ss_cold | macro_read |
+| calibration_cycles | 40 max | 16 cycles | five corners | macro_read |
+| function_corners | 100 % | 100 % of 72 bits a corner | five corners | macro_read |
+| read_power | 500 uW max | 441 uW (calibrator not counted) | tt | macro_read |
+| residual_offset | 4 mV max | 3.32 mV (fs_hot sample 14); worst a corner 2.64 (tt), 2.82 (ss_cold), 3.30 (ff_hot), 2.61 (sf_hot) | 80 samples | sa_trim |
+| resolve_time | 600 ps max | 597.4 ps (sample 16; the 16 from 564.6 ps up) | ss_cold | sa_trim |
+| trim_range | 30 mV min | 35.9 mV (42.1 mV at fs_hot) | ff_hot | sa_range |
+| read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm |
+| function_typical | 512 bits | 512 bits | tt | macro_checkerboard |
+| mismatch_read_snm, mismatch_write_margin (project rows) | 10 mV min | 211.4 mV, 346.7 mV | 16 samples a corner | bitcell_mismatch |
+| untrimmed_offset_sigma (printed) | none | 6.07 mV (ss_cold) to 10.71 mV (ff_hot), 7.19 mV at tt, against the 7 mV of the plan | 16 samples a corner | sa_trim |
+| trim_step (stretch) | 2.5 mV max | 2.68 mV (tt) to 3.06 mV (fs_hot); unmet | five corners | sa_range |
+| standby_leakage (stretch) | 0.5 uA max | 3.44 uA (0.73 uA at tt); unmet | ff_hot | macro_read |
 | model_agreement, logic and flow rows | | not built yet | | |
 
-sa_range on 4286e00 prints a code-16 offset of -4.9 mV (ss_cold) to -8.2 mV (ff_hot), against about
--1.3 mV for the schematic, a preamplifier gain of 1.40 (fs_hot) to 2.48 (ss_cold) at the instant
-fire rises, and a main-pair saturation margin of 74 mV at ss_cold down to -44 mV at fs_hot, where
-the main pair has just left saturation when fire rises. The data-line split at SAE on 500fa92 is
-59.9 mV (sf_hot) to 90.3 mV (ss_cold), and macro_read's kickback figure, the largest loss of
-the split within 300 ps of SAE, is 0 % at the four corners that finished.
+The same run prints, beside the rows: a data-line split at SAE of 57.0 mV (ff_hot, sf_hot) to
+83.9 mV (ss_cold) and a kickback at SAE of 0 % at every corner (macro_read); a code-16 offset of
+-2.75 mV (ss_cold) to -4.04 mV (ff_hot), against about -1.3 mV for the schematic; a preamplifier
+gain at fire of 1.38 (fs_hot) to 2.52 (ss_cold), under the 2 of the plan at fs_hot, ff_hot,
+sf_hot and tt; a main-pair saturation margin at fire of -42.3 mV at fs_hot, where the main pair
+has just left saturation, and 7.9 to 75.7 mV elsewhere; and a tail current 100 ps after SAE of
+122.8 to 149.5 % of settled, against within 5 % in the plan (sa_range). The rows those items of
+the plan serve are met; Design failures, Sense amplifier, second design, has them.
 
-The drawn sense amplifier alone (signoff/sense_amp.toml, extracted) passes DRC, LVS and its own
-row: +-8 mV resolves in 325 ps at tt, 575 ps at ss_cold and 262 ps at ff_hot with SAE from a kit
-buffer. Its area is 418 um2.
+`make crossings` ran every bench through at the five crossings of the specification's ranges
+with every row met (commit 771dc54, Crossings note).
+
+The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, `signoff run` on commit
+bdc400c) passes DRC, LVS and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
+ss_cold and 220.4 ps at ff_hot with SAE from a kit buffer. Its area is 428 um2.
 
 ![Sense amplifier layout](doc/sense_amp_layout.png)
 
@@ -162,29 +162,32 @@ compares them with their generators' output.
 
 ## Simulation cost
 
-One ngspice thread a run. The figures are CPU seconds from the sign-off run of commit 500fa92
-on the eight cores, unless a line says otherwise.
+One ngspice thread a run. The figures are from the CI run of commit 6adcd67 on the eight cores:
+CPU seconds as sa_trim records them for its own runs, and wall time from the run folders
+elsewhere, each run sharing the machine with seven others.
 
-| Bench | Runs in CI | CPU a run | CPU in all |
+| Bench | Runs in CI | Each | In all |
 |---|---|---|---|
-| sa_trim, 16 samples at five corners | 80 | 256 s (tt) to 302 s (ss_cold), 137 to 151 s of it the calibration | about 370 min |
-| macro_checkerboard, eight parts of 52 cycles | 8 | about 20 min (earlier CI runs) | about 160 min |
-| macro_read, 54 cycles | 5 | 16 to 20 min wall beside other runs; fs_hot did not finish within 25 minutes there | about 95 min |
-| sa_range, five corners, and fault_trim_reversed | 10 | 110 to 125 s (`signoff sim`) | about 20 min |
-| make test: unit tests and three forced-offset calibrations | 3 | about 150 s | about 8 min |
-| bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 min |
+| sa_trim, 16 samples at five corners | 80 | 227 to 346 s CPU (means 247 s at fs_hot to 303 s at ff_hot), 110 to 184 s of it the calibration | about 375 CPU minutes |
+| macro_checkerboard, eight parts of 52 cycles | 8 | 22.7 to 23.4 minutes wall | about 184 minutes |
+| macro_read, 54 cycles | 5 | 22.6 (sf_hot) to 29.8 minutes (ff_hot) wall | about 124 minutes |
+| sa_range, five corners, and fault_trim_reversed | 10 | 3.0 to 4.0 minutes wall | about 35 minutes |
+| make test: unit tests and three forced-offset calibrations | 3 | 133 s wall for the step | about 6 minutes |
+| bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 minutes |
 
-That is about 650 CPU minutes. The CI run of commit 125bce8 took 5,554 s (92.6 minutes) on
-eight cores, over the 60 minutes aimed at. sa_trim holds it there: every sample runs a real calibration of four
-amplifiers through the calibrator, which fires SAE in every 5 ns cycle with the four ladders
-(660 of about 1,200 transistors) in the circuit, so it costs about 8 s of CPU a cycle, and the
-trip runs then cost about 4 s a pulse. macro_read slowed from 12 to 15 minutes to 16 to 20
-with the extracted sense amplifier (161 capacitors each), and its limit is now 45 minutes.
+That is about 730 minutes of runs on eight cores. CI took 5,490 s (91.5 minutes), over the
+60 minutes it must keep, and sa_trim holds it there: the four trim ladders' PMOS trees are 560 of
+about 1,270 transistors in every sense-path run, the calibration simulates 68 ns at about 2 s of
+CPU a nanosecond, and a trip pulse costs about 4 s more. Design failures, Tools and flow, has the
+three attempts on it (a shorter wake, a cheaper DAC that loaded its taps, and solver settings)
+and what each gave. Signoff starts the checkerboard after the last sa_trim sample, so its parts
+end the run; macro_read at ff_hot took 29.8 minutes, over the 25 aimed at for a single run.
 
 The macro with its bench drivers and loads holds about 4,500 elements and 12,744 circuit
 equations. ngspice's KLU solver cut the macro's matrix factor time to a third and ran a
 sense-path calibration 16 % faster, but it stopped macro_read at ff_hot with a timestep too
-small, so the benches keep the default solver. Eight copies of a macro run side by side on the
+small, so the macro's decks keep the default solver. The sense-path decks of sa_trim use KLU,
+whose operating point converged at sf_hot sample 5 where the default solver's failed. Eight copies of a macro run side by side on the
 eight cores run at nearly the speed of one; more simulations than cores is what slows them.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
