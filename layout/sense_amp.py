@@ -65,8 +65,8 @@ GAP = 1.2               # row 3 to row 4, holds the shared gate poly and two Met
 N_BOTTOM = P_TOP + GAP
 N_TOP = N_BOTTOM + 3.0
 # Bottom of the substrate tie above row 4. It sits 1.9 um above the NMOS active, not 1.4, so the
-# upper latch track (lat_n) no longer couples to it: a latch node's wiring to VSS shifts the
-# amplifier's offset by about 25 mV a femtofarad.
+# upper latch track (lat_n) couples less to it (0.16 fF more to VSS than lat_p, from 0.22 fF):
+# a latch node's wiring to VSS shifts the amplifier's offset by about 25 mV a femtofarad.
 ROW4_TIE = N_TOP + 1.9
 LEFT = -10.31
 RIGHT = 10.1
