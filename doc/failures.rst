@@ -170,7 +170,12 @@ at code 16, unless a note names a bench.
   devices' drain overlap, for all four amplifiers at once. The rows these items serve
   (residual_offset, resolve_time, trim_range) are met, because the calibration sees the same
   gain and the same VBN step as a read, and the trim covers the wider offsets; no fix has been
-  tried yet.
+  tried yet. In range run 1 of sa_range at tt in that CI run, VBN sits at 399 mV before SAE,
+  420 mV at SAE's 50 % point, 440 mV 50 ps later, 430 mV at 100 ps and 408 mV at 200 ps. Hand
+  runs of bench/sa_range.py at tt, with 0.5 pF and then 2 pF of kit wire capacitance added on VBN
+  in a copy of that netlist (besides sa_bias's 8u x 8u MIM capacitor), printed 129.2 % and
+  112.7 %, with the preamplifier gain at 1.88 and 1.85. Decoupling alone does not bring the
+  step within 5 %; the remedy lies where the step is made.
 
 Sense-path benches
 ------------------
