@@ -129,9 +129,9 @@ class Search:
             raise ValueError(f"decision 0 at {low.differential:.6g} lies above decision 1 at {high.differential:.6g}")
         return low, high
 
-    def overlap(self):
-        """The middle of the highest 0 and the lowest 1 where they are out of order, else None."""
-        low, high = self.bracket()
+    @staticmethod
+    def overlap(low, high):
+        """The middle of the highest 0 and the lowest 1 of bracket() where they are out of order, else None."""
         if low is not None and high is not None and low.differential >= high.differential:
             return (low.differential + high.differential) / 2
         return None
@@ -153,8 +153,9 @@ class Search:
 
     def value(self):
         low, high = self.bracket()
-        if self.overlap() is not None:
-            return self.overlap()
+        middle = self.overlap(low, high)
+        if middle is not None:
+            return middle
         if low is not None and high is not None:
             if high.differential - low.differential > self.tolerance:
                 raise ValueError("the search is not done")
@@ -165,8 +166,9 @@ class Search:
 
     def estimate(self):
         low, high = self.bracket()
-        if self.overlap() is not None:
-            return self.overlap()
+        middle = self.overlap(low, high)
+        if middle is not None:
+            return middle
         if low is not None and high is not None:
             return crossing(low, high, self.limit)
         return 0.0
