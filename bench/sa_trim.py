@@ -8,15 +8,21 @@ import sense_loop as loop
 import trip
 
 # SEARCHES
-# Every run tries two differentials a search, for all four amplifiers at once; the trip point is
-# interpolated on the latch imbalance between the nearest pulses that decide apart. At the found
+# Every run tries the differentials of each search for all four amplifiers at once; the trip point
+# is interpolated on the latch imbalance between the nearest pulses that decide apart. At the found
 # codes a trip point beyond +-16 mV prints the window edge, which fails the 4 mV row anyway.
+# A search is done in two runs when its second run brackets the trip point more tightly than its
+# tolerance. Interpolated from +-4 mV, the trip points of the found codes came out up to 0.75 mV off
+# (tt, two samples), so their second run tries three pulses 0.8 mV apart. The untrimmed one starts
+# at +-16 and +-48 mV, from which the interpolation came out up to 1 mV off, and its second run
+# tries two pulses 3.2 mV apart.
 READ_COMMON_UA = 6.5  # both lines about 60 mV lower at SAE at tt, as in a read
 SEARCHES = {
-    # name: (common current in uA, first and window edge, spacing, tolerance, in mV; clipped)
-    "vdd": (0.0, 4.0, 16.0, 0.5, 1.0, True),
-    "read": (READ_COMMON_UA, 4.0, 16.0, 0.5, 1.0, True),
-    "reset": (0.0, 120.0, 200.0, 2.0, 4.0, False),
+    # name: (common current in uA, first differentials, window edge, pitch, tolerance, in mV;
+    #        clipped, differentials a run after the first)
+    "vdd": (0.0, (4.0,), 16.0, 0.8, 1.0, True, 3),
+    "read": (READ_COMMON_UA, (4.0,), 16.0, 0.8, 1.0, True, 3),
+    "reset": (0.0, (16.0, 48.0), 200.0, 3.2, 4.0, False, 2),
 }
 FOUND = ("vdd", "read")
 LINEAR_LIMIT = 0.15  # V of latch imbalance up to which it scales with the input
@@ -77,9 +83,10 @@ class Bench:
         self.setting = setting
         self.codes = codes
         self.searches = {}
-        for name, (_, first, window, delta, tolerance, clipped) in SEARCHES.items():
-            self.searches[name] = [trip.Search(first * 1e-3, window * 1e-3, delta * 1e-3, tolerance * 1e-3, LINEAR_LIMIT,
-                                               clipped) for _ in range(loop.AMPLIFIERS)]
+        for name, (_, first, window, pitch, tolerance, clipped, count) in SEARCHES.items():
+            self.searches[name] = [trip.Search(tuple(value * 1e-3 for value in first), window * 1e-3, pitch * 1e-3,
+                                               tolerance * 1e-3, LINEAR_LIMIT, clipped, count)
+                                   for _ in range(loop.AMPLIFIERS)]
         self.points = {name: [[] for _ in range(loop.AMPLIFIERS)] for name in SEARCHES}
         self.resolve = None
         self.reached = None
@@ -93,16 +100,15 @@ class Bench:
 
     def search_pulses(self, name):
         common = SEARCHES[name][0]
-        targets = []
-        for search in self.searches[name]:
-            if search.done():
+        targets = [None if search.done() else search.targets() for search in self.searches[name]]
+        count = max(len(values) for values in targets if values is not None)
+        for amplifier, search in enumerate(self.searches[name]):
+            if targets[amplifier] is None:
                 # kept clear of the trip point so that it cannot hang, and not recorded
                 centre = search.estimate()
-                targets.append([centre - search.first, centre + search.first])
-            else:
-                targets.append(search.targets())
+                targets[amplifier] = [centre + (search.first if index % 2 else -search.first) for index in range(count)]
         return [loop.Pulse([current_for(self.points[name][amplifier], targets[amplifier][index])
-                            for amplifier in range(loop.AMPLIFIERS)], common) for index in range(2)]
+                            for amplifier in range(loop.AMPLIFIERS)], common) for index in range(count)]
 
     def resolve_pulses(self):
         return [loop.Pulse([current_for(self.points["vdd"][amplifier], sign * RESOLVE_MV * 1e-3)

@@ -4,25 +4,21 @@
 .include cell_current.spice
 .include stimuli.spice
 
-* SOLVER
-* KLU. With ngspice's default solver the operating point of the calibration at sf_hot, sample 5,
-* failed through gmin stepping, source stepping and the transient operating point; KLU converges
-* there, and on a trip run at tt it gave the same differentials and latch traces to the microvolt
-* with 14 % less CPU. The macro's decks keep the default solver (Design failures, Sense-path
-* benches).
-.option klu
-
 * OUTPUT LATCHES AND LOADS
+* Each DOUT carries the D pin of a kit flip-flop, as the calibrator's input register and the
+* chip's capture register present it: 2.65 fF, the largest D capacitance of sg13g2_dfrbp_1 in the
+* kit's typical Liberty (sg13g2_stdcell_typ_1p20V_25C), and 10 fF of wire. The flip-flop itself,
+* 34 transistors clocked every cycle, made a tenth of the calibration's CPU and is not simulated.
 xout0 out0 out_b0 dout0 vdd 0 dout_latch
 xout1 out1 out_b1 dout1 vdd 0 dout_latch
 xout2 out2 out_b2 dout2 vdd 0 dout_latch
 xout3 out3 out_b3 dout3 vdd 0 dout_latch
 .ic v(xout0.state)=0 v(xout0.state_b)={vdd} v(xout1.state)=0 v(xout1.state_b)={vdd}
 .ic v(xout2.state)=0 v(xout2.state_b)={vdd} v(xout3.state)=0 v(xout3.state_b)={vdd}
-xload0 load_q0 load_qn0 clk dout0 vbench vbench 0 sg13g2_dfrbp_1
-xload1 load_q1 load_qn1 clk dout1 vbench vbench 0 sg13g2_dfrbp_1
-xload2 load_q2 load_qn2 clk dout2 vbench vbench 0 sg13g2_dfrbp_1
-xload3 load_q3 load_qn3 clk dout3 vbench vbench 0 sg13g2_dfrbp_1
+xload0 dout0 0 cparasitic c=2.65f
+xload1 dout1 0 cparasitic c=2.65f
+xload2 dout2 0 cparasitic c=2.65f
+xload3 dout3 0 cparasitic c=2.65f
 xwire0 dout0 0 cparasitic c=10f
 xwire1 dout1 0 cparasitic c=10f
 xwire2 dout2 0 cparasitic c=10f

@@ -4,14 +4,6 @@
 .include cell_current.spice
 .include stimuli.spice
 
-* SOLVER
-* KLU. With ngspice's default solver the operating point of the calibration at sf_hot, sample 5,
-* failed through gmin stepping, source stepping and the transient operating point; KLU converges
-* there, and on a trip run at tt it gave the same differentials and latch traces to the microvolt
-* with 14 % less CPU. The macro's decks keep the default solver (Design failures, Sense-path
-* benches).
-.option klu
-
 * OUTPUT LOADS
 xout0 out0 out_b0 dout0 vdd 0 dout_latch
 xout1 out1 out_b1 dout1 vdd 0 dout_latch

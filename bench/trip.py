@@ -95,10 +95,12 @@ def crossing(low, high, limit):
 class Search:
     """Trip point of one comparator whose decision rises with the differential, over several runs.
 
-    Each run tries two differentials: the first run either side of zero, later runs either side
-    of the interpolated trip point, spaced by a sixteenth of the bracket or by delta. The search
-    is done once the bracket is no wider than tolerance, or, where clipped, once the trip point is
-    known to lie beyond the window edge, which is then its value.
+    The first run tries each magnitude of first on either side of zero. Each later run tries count
+    differentials around the interpolated trip point, a pitch apart, the pitch being a tenth of the
+    bracket or delta, whichever is larger; with delta under tolerance, a run whose interpolated
+    point lies within one pitch of the trip point ends the search. The search is done once the
+    bracket is no wider than tolerance, or, where clipped, once the trip point is known to lie
+    beyond the window edge, which is then its value.
 
     Near its trip point a comparator may decide 0 slightly above a differential at which it
     decided 1, since its decision is resolved no finer than a fraction of a millivolt. Such
@@ -107,8 +109,15 @@ class Search:
     is done. A wider overlap is a comparator that does not switch at one point, and raises.
     """
 
-    def __init__(self, first, window, delta, tolerance, limit, clipped):
-        self.first = first
+    def __init__(self, first, window, delta, tolerance, limit, clipped, count=2):
+        magnitudes = first if isinstance(first, (tuple, list)) else (first,)
+        if not magnitudes or not all(0 < magnitude < window for magnitude in magnitudes):
+            raise ValueError(f"first differentials {magnitudes} must lie inside the window {window}")
+        if count < 2:
+            raise ValueError("a run needs at least two differentials")
+        self.first = min(magnitudes)
+        self.magnitudes = sorted(magnitudes)
+        self.count = count
         self.window = window
         self.delta = delta
         self.tolerance = tolerance
@@ -174,20 +183,25 @@ class Search:
         return 0.0
 
     def targets(self):
-        """The two differentials of the next run."""
+        """The count differentials of the next run, or those of first in the first run."""
         if not self.points:
-            return [-self.first, self.first]
+            return [-magnitude for magnitude in reversed(self.magnitudes)] + self.magnitudes
         low, high = self.bracket()
         if low is None or high is None:
-            # every decision alike: the window edge on that side and half-way to it
+            # every decision alike: spread toward the window edge on that side, the last past it
             side = high or low
             edge = -self.window if low is None else self.window
             if (edge - side.differential) * edge <= 0:
                 raise ValueError(f"no trip point within +-{self.window:.6g}")
-            return [(side.differential + edge) / 2, EDGE_REACH * edge]
+            reach = EDGE_REACH * edge - side.differential
+            return [side.differential + reach * (index + 1) / self.count for index in range(self.count)]
         width = high.differential - low.differential
         centre = crossing(low, high, self.limit)
-        spacing = max(self.delta, width / 16)
-        margin = width / 8
-        return [min(max(centre - spacing, low.differential + margin), high.differential - margin),
-                max(min(centre + spacing, high.differential - margin), low.differential + margin)]
+        pitch = max(self.delta, width / 10)
+        # the group is kept whole inside the bracket, half a pitch clear of either end
+        inner_low, inner_high = low.differential + pitch / 2, high.differential - pitch / 2
+        if inner_high <= inner_low:
+            inner_low = inner_high = (low.differential + high.differential) / 2
+        span = min(pitch * (self.count - 1), inner_high - inner_low)
+        start = min(max(centre - span / 2, inner_low), inner_high - span)
+        return [start + span * index / (self.count - 1) for index in range(self.count)]

@@ -275,8 +275,14 @@ Tools and flow
   because the 80 sense-amplifier samples alone hold the eight cores for about 50 minutes.
 - **KLU solver stopped macro_read.** ngspice's KLU solver ran a sense-path calibration 16 %
   faster with the same codes, but in CI it stopped macro_read at ff_hot at 25.9 ns with a
-  timestep too small, where the default solver had run that corner through. The options keep
-  the default solver.
+  timestep too small, where the default solver had run that corner through. The options kept
+  the default solver. On the current design (drawn sense amplifier, commit 6346503 with the
+  sense-path changes of the next commit) macro_read at ff_hot ran through with KLU in 18.0
+  minutes, beside the same run on the default solver, which took 30.2 minutes, and both printed
+  the same figures to the last digit (access 0.876 ns, read power 566.54 uW, standby 3.4386 uA).
+  With KLU, macro_read then ran through at tt, ss_cold, sf_hot and fs_hot (tt figures equal to
+  the default solver's to the last digit) and the checkerboard read 512 of 512 bits, twelve
+  runs side by side on the eight cores. Every deck of signoff/ophel_macro.toml now uses KLU.
 - **sa_trim still over its CPU budget, three attempts.** Finding 21 of the design review asks for
   at most 90 s of CPU a sample; the CI run of commit 125bce8 measured 256 s (tt) to 302 s
   (ss_cold), and CI took 92.6 minutes. Attempt 1 (above, under Sense-path benches) ran the wake

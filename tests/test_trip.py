@@ -21,8 +21,9 @@ def point(differential, trip_point, **model):
     return trip.Point(differential, trace, int(trace[-1] > 0))
 
 
-def search_for(trip_point, first=4e-3, window=16e-3, clipped=True, runs=6, **model):
-    search = trip.Search(first, window, 0.5e-3, 1e-3, 0.15, clipped)
+def search_for(trip_point, first=4e-3, window=16e-3, clipped=True, runs=6, delta=0.5e-3, tolerance=1e-3, count=2,
+               **model):
+    search = trip.Search(first, window, delta, tolerance, 0.15, clipped, count)
     for run in range(runs):
         if search.done():
             return search, run
@@ -176,6 +177,69 @@ class SearchTest(unittest.TestCase):
         for ones_first in (True, False):
             with self.assertRaises(ValueError):
                 self.overlapping(1.2e-3, ones_first)
+
+    def test_first_run_tries_every_magnitude_either_side(self):
+        search = trip.Search((48e-3, 16e-3), 200e-3, 3.2e-3, 4e-3, 0.15, False)
+        self.assertEqual(search.targets(), [-48e-3, -16e-3, 16e-3, 48e-3])
+
+    def test_bad_settings_fail(self):
+        with self.assertRaises(ValueError):
+            trip.Search((4e-3, 20e-3), 16e-3, 0.8e-3, 1e-3, 0.15, True)
+        with self.assertRaises(ValueError):
+            trip.Search(-4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True)
+        with self.assertRaises(ValueError):
+            trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, count=1)
+
+    def misjudged(self, estimate, count=3):
+        """A search whose first run interpolates to estimate, from -4 and +4 mV."""
+        search = trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, count)
+        search.add(point(-4e-3, estimate, offset=0.0))
+        search.add(point(4e-3, estimate, offset=0.0))
+        return search
+
+    def test_second_run_is_three_pulses_a_pitch_apart(self):
+        targets = self.misjudged(0.6e-3).targets()
+        self.assertEqual(len(targets), 3)
+        self.assertAlmostEqual(targets[1], 0.6e-3, delta=1e-6)
+        self.assertAlmostEqual(targets[1] - targets[0], 0.8e-3, delta=1e-9)
+        self.assertAlmostEqual(targets[2] - targets[1], 0.8e-3, delta=1e-9)
+
+    def test_group_near_either_end_stays_whole_inside(self):
+        for estimate, inner in ((3.9e-3, 3.6e-3), (-3.9e-3, -3.6e-3)):
+            targets = self.misjudged(estimate).targets()
+            self.assertAlmostEqual(max(targets, key=abs), inner, delta=1e-9)
+            self.assertAlmostEqual(targets[2] - targets[0], 1.6e-3, delta=1e-9)
+
+    def test_misjudged_trip_point_still_takes_two_runs(self):
+        # the first run's interpolation 0.75 mV off, to either side
+        for truth, estimate in ((1.1e-3, 0.35e-3), (1.1e-3, 1.85e-3), (-2.3e-3, -1.55e-3)):
+            search = self.misjudged(estimate)
+            for target in search.targets():
+                search.add(point(target, truth))
+            self.assertTrue(search.done())
+            self.assertAlmostEqual(search.value(), truth, delta=0.05e-3)
+
+    def test_two_pulses_half_a_pitch_either_side_miss_a_misjudged_point(self):
+        search = self.misjudged(0.35e-3, count=2)
+        for target in search.targets():
+            search.add(point(target, 1.1e-3))
+        self.assertFalse(search.done())
+
+    def test_untrimmed_point_takes_two_runs_from_sixteen_and_fortyeight(self):
+        for truth in (-12.9e-3, 6.9e-3, 31.0e-3, -44.0e-3):
+            search, runs = search_for(truth, first=(16e-3, 48e-3), window=200e-3, clipped=False, delta=3.2e-3,
+                                      tolerance=4e-3, count=2)
+            self.assertEqual(runs, 2)
+            self.assertAlmostEqual(search.value(), truth, delta=0.2e-3)
+
+    def test_unbracketed_targets_spread_toward_the_edge(self):
+        search = trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, 3)
+        search.add(point(-4e-3, 9e-3))
+        search.add(point(4e-3, 9e-3))
+        targets = search.targets()
+        self.assertEqual(len(targets), 3)
+        self.assertTrue(4e-3 < targets[0] < targets[1] < targets[2])
+        self.assertAlmostEqual(targets[2], 1.1 * 16e-3, delta=1e-9)
 
     def test_garbled_point_fails(self):
         with self.assertRaises(ValueError):
