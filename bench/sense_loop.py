@@ -26,7 +26,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.r
 # delay of sae_delay before SAE. SAE falls up to 750 ps after SAE_GO (ss_cold), and its reset kick
 # lifts the lines up to 130 mV above VDD with a time constant of about 200 ps at tt, so precharge
 # lasts 1.6 ns beyond the latest SAE fall to bring every pulse back to the DC start of the first.
-# A ladder needs 4 ns at ss_cold to settle on a new code.
+# After the worst code change at ss_cold, TRIMP - TRIMN comes within half a unit step in 3.5 ns.
 PRECHARGE = 2.4e-9
 SENSE = 0.9e-9
 SETTLE = 4.5e-9

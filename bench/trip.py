@@ -96,9 +96,9 @@ class Search:
     """Trip point of one comparator whose decision rises with the differential, over several runs.
 
     The first run tries each magnitude of first on either side of zero. Each later run tries count
-    differentials around the interpolated trip point, a pitch apart, the pitch being a tenth of the
-    bracket or delta, whichever is larger; with delta under tolerance, a run whose interpolated
-    point lies within one pitch of the trip point ends the search. The search is done once the
+    differentials around the interpolated trip point, a pitch apart, the pitch being a sixteenth of
+    the bracket or delta, whichever is larger; with delta under tolerance, a run whose pulses
+    straddle the trip point ends the search. The search is done once the
     bracket is no wider than tolerance, or, where clipped, once the trip point is known to lie
     beyond the window edge, which is then its value.
 
@@ -197,7 +197,7 @@ class Search:
             return [side.differential + reach * (index + 1) / self.count for index in range(self.count)]
         width = high.differential - low.differential
         centre = crossing(low, high, self.limit)
-        pitch = max(self.delta, width / 10)
+        pitch = max(self.delta, width / 16)
         # the group is kept whole inside the bracket, half a pitch clear of either end
         inner_low, inner_high = low.differential + pitch / 2, high.differential - pitch / 2
         if inner_high <= inner_low:

@@ -6,6 +6,8 @@ plan. They worked concrete cases through it by hand and reported the faults they
 second reading of the plan added five more cases (R1 to R5). The first cut of the whole macro was
 then read at its netlists and at the waveforms of its CI run, and the revised sense-amplifier plan
 was reviewed once more by a reviewer who had only the requirements and the plan (cases 13 to 22).
+The segmented trim DAC that replaced the plan's two 5-bit trees was reviewed the same way, with
+the requirements, the plan and the changed schematic (cases 23 and 24).
 The table keeps each case, its severity, what the design does about it and the test or run that
 covers it.
 
@@ -176,6 +178,24 @@ covers it.
      - serious
      - The crossings run before the corners count as closed.
      - ``make crossings`` and doc/crossings.rst; macro_read prints ``sae_kickback_pct``
+   * - 23
+     - The segmented DAC alone does not bring CI safely under 60 minutes. A sa_trim sample at tt
+       still costs 127 to 157 s, against 90 s aimed at, and scaling the cost table of the CI run
+       of commit 6adcd67 gives about 467 CPU minutes, about 58 minutes on eight cores.
+     - minor
+     - No change to the DAC. CI is measured with it, and the calibration run, now the largest
+       part of a sample, is the next to cut if CI is still over.
+     - the README's cost table and the wall time that ``.ci/run`` prints
+   * - 24
+     - The DAC no longer matches the plan's description. Its common mode moves with the code,
+       856.7 to 945.5 mV at tt, falling 2.8 mV a code inside each group of four and rising
+       19.7 mV at every carry (3 to 4, ..., 27 to 28), so the trim step at 15 to 16, which
+       sa_range prints, is taken at a carry. The trim gain rises about 0.06 % a mV of common mode,
+       which leaves the carry steps within about 0.43 mV of the mid-code step and monotonic.
+     - minor
+     - The schematic, the README and Design failures describe the segmented DAC and its measured
+       transfer. The plan's trim_dac row is not changed here.
+     - sa_range (trim_range and trim_step at five corners); sa_trim (residual_offset)
    * - R1
      - Reset released with SLEEP high: the ladders and bias are off, DOUT holds its old value and
        the search stores codes 0 or 31, yet READY rises.

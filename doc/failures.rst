@@ -308,6 +308,30 @@ Tools and flow
   four ladders in every sense-path run; the calibration alone simulates 68 ns at about 2 s of
   CPU a nanosecond. In the CI run of commit 6adcd67 a sample took 227 to 346 s of CPU and CI
   took 91.5 minutes.
+- **Trip searches in two runs, attempt 4.** The found-code searches tried two pulses 1 mV apart
+  in their second run against a tolerance of 1 mV, and the trip point interpolated from +-4 mV
+  was up to 0.75 mV off (tt, two samples), so most samples took a third run; the untrimmed search
+  started at +-120 mV and always took three. The found-code searches now try three pulses 0.8 mV
+  apart in their second run, and the untrimmed one starts at +-16 and +-48 mV and then tries two
+  pulses 3.2 mV apart. The calibration deck also loads each DOUT with the kit flip-flop's D
+  capacitance (2.65 fF, its largest in the typical Liberty) in place of the 34-transistor
+  flip-flop, which had taken about a tenth of the calibration's CPU. Two samples at tt took 233
+  and 268 s, against 250 s before: a pulse costs about 5 s and a run only about 8 s more, so the
+  pulses, not the runs, set the cost, and the saving was small.
+- **Segmented trim DAC, attempt 5.** The two 5-bit PMOS trees of the trim DAC (165 transistors,
+  four of them in every sense-path and macro run) were replaced by a segmented DAC of 41:
+  TRIMP takes one of eight coarse taps 8u apart through a three-level tree on C4 C3 C2, and
+  TRIMN one of eight fine taps u apart through a three-level tree on C1 C0 and CAL, so
+  TRIMP - TRIMN = (2k - 31 - CAL)u still holds by construction. The coarse taps are eight unit
+  resistors apart, so the ratios hold at every corner. A first cut with narrower switches on the
+  TRIMN tree moved the code-16 offset from -3.4 mV to about -7 mV at every corner, because the
+  two outputs recovered at different rates from the auxiliary pair's kick at SAE; both trees now
+  have the same 1 um switches and depth. One sa_range trip run at tt took 11.0 to 11.8 s against
+  24.3 to 25.6 s with the trees, and sa_range at five corners printed trim ranges of 35.38 mV
+  (ff_hot) to 41.64 mV (fs_hot) and trim steps of 2.58 to 2.88 mV (2.68 to 3.06 mV before). The
+  common mode of TRIMP and TRIMN now moves with the code (856.7 to 945.5 mV at tt), which takes
+  the auxiliary pair's saturation margin at the decision down by about 100 mV, to 64.8 mV at
+  fs_hot, and the auxiliary gates sag less at SAE (41 mV at code 31 against 111 mV).
 - **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
   verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
   run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the

@@ -219,6 +219,18 @@ class SearchTest(unittest.TestCase):
             self.assertTrue(search.done())
             self.assertAlmostEqual(search.value(), truth, delta=0.05e-3)
 
+    def test_first_pulses_landing_wide_keep_the_pitch(self):
+        # at ss_cold the first pulses reach about +-6 mV for +-4 mV aimed at
+        search = trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, 3)
+        search.add(point(-6.2e-3, -0.4e-3, offset=0.0))
+        search.add(point(5.9e-3, -0.4e-3, offset=0.0))
+        targets = search.targets()
+        self.assertAlmostEqual(targets[1] - targets[0], 0.8e-3, delta=1e-9)
+        for target in targets:
+            search.add(point(target, 0.3e-3))
+        self.assertTrue(search.done())
+        self.assertAlmostEqual(search.value(), 0.3e-3, delta=0.05e-3)
+
     def test_two_pulses_half_a_pitch_either_side_miss_a_misjudged_point(self):
         search = self.misjudged(0.35e-3, count=2)
         for target in search.targets():
