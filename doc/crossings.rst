@@ -4,11 +4,11 @@ Crossings
 The locked corners pair slow devices with cold and fast devices with heat. We also run each
 block's shortest bench once at the crossings of the specification's ranges below, outside CI and
 outside sign-off, with the limits of the locked rows. ``make crossings`` runs them through
-``signoff sim`` with bench/crossings.toml, at most 5 simulations at a time, and writes this
+``signoff sim`` with bench/crossings.toml, at most 8 simulations at a time, and writes this
 note. Every bench simulates the extracted netlist of the drawn sense_amp; the other blocks are
 schematics.
 
-The runs below were made on commit 771dc54, the first started 2026-12-26 08:35.
+The runs below were made on commit 6f1c755, the first started 2026-12-26 14:11.
 
 Corners
 -------
@@ -34,8 +34,8 @@ that the run ended without the figure, "not run" that the bench was not started,
 Bench        Row                 Limit         ss_hot_low  ff_hot_low  ff_cold_high  ss_cold_bcs  ff_hot_wcs
 ===========  ==================  ============  ==========  ==========  ============  ===========  ==========
 bitcell_snm  read_snm            >= 120 mV     283.36      232.85      300.67        283.95       269.36
-sa_range     trim_range          >= 30 mV      39.79       42.19       34.44         40.3         34.27
-macro_read   read_access         <= 2.5 ns     2.0215      1.2292      0.81126       1.9855       0.8873
+sa_range     trim_range          >= 30 mV      39.33       41.73       34.42         41.01        33.6
+macro_read   read_access         <= 2.5 ns     2.0218      1.2292      0.81129       1.9849       0.88738
 macro_read   function_corners    >= 100 %      100         100         100           100          100
 macro_read   calibration_cycles  <= 40 cycles  16          16          16            16           16
 ===========  ==================  ============  ==========  ==========  ============  ===========  ==========
@@ -45,16 +45,16 @@ The benches also print figures that no row judges here:
 ==========  ================  ==========  ==========  ============  ===========  ==========
 Bench       Figure            ss_hot_low  ff_hot_low  ff_cold_high  ss_cold_bcs  ff_hot_wcs
 ==========  ================  ==========  ==========  ============  ===========  ==========
-sa_range    trim_step_mv      2.851       3.041       2.58          3.15         2.525
-sa_range    preamp_gain       1.926       1.48        2.005         2.55         1.499
-sa_range    main_margin_mv    29.92       -15.31      39.82         33.96        36.93
-sa_range    aux_margin_mv     247         187.3       499.5         255.3        487.3
-sa_range    tail_current_pct  140.4       139.8       122.4         146.8        127.3
-sa_range    offset_code16_mv  -3.232      -3.624      -3.388        -2.891       -3.992
-macro_read  sae_split_mv      65.517      54.223      73.466        92.438       51.378
+sa_range    trim_step_mv      2.849       2.896       2.672         3.146        2.431
+sa_range    preamp_gain       1.953       1.485       2.018         2.609        1.505
+sa_range    main_margin_mv    28.7        -15.56      46.2          30.88        36.53
+sa_range    aux_margin_mv     153.5       86.88       400           150.4        388.3
+sa_range    tail_current_pct  140.5       140.2       122.4         147          127.8
+sa_range    offset_code16_mv  -3.451      -3.767      -3.578        -3.133       -4.084
+macro_read  sae_split_mv      65.516      54.225      73.463        92.444       51.37
 macro_read  sae_kickback_pct  0           0           0             0            0
-macro_read  read_power_uw     346.47      387.39      554.89        359.35       550.95
-macro_read  standby_ua        1.062       3.1971      0.63554       0.73654      3.6069
+macro_read  read_power_uw     346.56      387.43      554.9         359.26       550.94
+macro_read  standby_ua        1.0273      3.1432      0.61168       0.70325      3.5486
 ==========  ================  ==========  ==========  ============  ===========  ==========
 
 Stops and misses
@@ -71,19 +71,19 @@ the post script.
 ===========  ============  =======  ================  ====  ========  =======
 Bench        Crossing      Commit   Started           Exit  Wall (s)  CPU (s)
 ===========  ============  =======  ================  ====  ========  =======
-bitcell_snm  ff_cold_high  771dc54  2026-12-26 08:59  0     1         1
-bitcell_snm  ff_hot_low    771dc54  2026-12-26 08:59  0     1         1
-bitcell_snm  ff_hot_wcs    771dc54  2026-12-26 08:59  0     1         1
-bitcell_snm  ss_cold_bcs   771dc54  2026-12-26 08:59  0     1         1
-bitcell_snm  ss_hot_low    771dc54  2026-12-26 08:59  0     1         1
-macro_read   ff_cold_high  771dc54  2026-12-26 08:35  0     1556      1389
-macro_read   ff_hot_low    771dc54  2026-12-26 08:35  0     1428      1225
-macro_read   ff_hot_wcs    771dc54  2026-12-26 08:35  0     1828      1632
-macro_read   ss_cold_bcs   771dc54  2026-12-26 08:35  0     1546      1356
-macro_read   ss_hot_low    771dc54  2026-12-26 08:35  0     1564      1359
-sa_range     ff_cold_high  771dc54  2026-12-26 09:01  0     161       162
-sa_range     ff_hot_low    771dc54  2026-12-26 09:01  0     138       138
-sa_range     ff_hot_wcs    771dc54  2026-12-26 09:01  0     152       152
-sa_range     ss_cold_bcs   771dc54  2026-12-26 09:01  0     149       150
-sa_range     ss_hot_low    771dc54  2026-12-26 08:59  0     130       131
+bitcell_snm  ff_cold_high  6f1c755  2026-12-26 14:11  0     1         1
+bitcell_snm  ff_hot_low    6f1c755  2026-12-26 14:11  0     2         1
+bitcell_snm  ff_hot_wcs    6f1c755  2026-12-26 14:11  0     1         1
+bitcell_snm  ss_cold_bcs   6f1c755  2026-12-26 14:11  0     1         1
+bitcell_snm  ss_hot_low    6f1c755  2026-12-26 14:11  0     1         1
+macro_read   ff_cold_high  6f1c755  2026-12-26 14:11  0     974       974
+macro_read   ff_hot_low    6f1c755  2026-12-26 14:11  0     860       859
+macro_read   ff_hot_wcs    6f1c755  2026-12-26 14:11  0     936       936
+macro_read   ss_cold_bcs   6f1c755  2026-12-26 14:11  0     975       976
+macro_read   ss_hot_low    6f1c755  2026-12-26 14:11  0     898       898
+sa_range     ff_cold_high  6f1c755  2026-12-26 14:11  0     84        84
+sa_range     ff_hot_low    6f1c755  2026-12-26 14:11  0     72        72
+sa_range     ff_hot_wcs    6f1c755  2026-12-26 14:13  0     76        76
+sa_range     ss_cold_bcs   6f1c755  2026-12-26 14:13  0     66        66
+sa_range     ss_hot_low    6f1c755  2026-12-26 14:11  0     75        75
 ===========  ============  =======  ================  ====  ========  =======

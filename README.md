@@ -13,6 +13,12 @@ A = sqrt((Ic/I0)(beta34/beta12)), after equation (1) of "A high-resolution CMOS 
 (Chong and Smith, 1987), section 2. After reset, a SystemVerilog calibrator searches all four
 codes in parallel by successive approximation and then raises READY.
 
+The ladder is segmented to keep it small. TRIMP takes one of eight coarse taps, 8u apart, through
+a PMOS tree on C4 C3 C2, and TRIMN one of eight fine taps, u apart, through a tree on C1 C0 and
+CAL, so TRIMP - TRIMN = (2k - 31)u with 41 transistors a ladder (u is 2.82 mV at tt). During
+calibration CAL lowers it by u, half a code step. The common mode of the two gates moves with the
+code, 857 to 946 mV at tt.
+
 The preamplifier integrates. While SAE is low, PMOS devices hold its drains at VDD. SAE closes
 series switches under both tail sources, whose gates stay on VBN, and both pairs discharge the
 drains together. A replica of the tail current on a small node raises fire once the drains have
@@ -109,7 +115,7 @@ has just left saturation, and 7.9 to 75.7 mV elsewhere; and a tail current 100 p
 the plan serve are met; Design failures, Sense amplifier, second design, has them.
 
 `make crossings` ran every bench through at the five crossings of the specification's ranges
-with every row met (commit 771dc54, Crossings note).
+with every row met (commit 6f1c755, segmented trim DAC, KLU solver; Crossings note).
 
 The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, `signoff run` on commit
 bdc400c) passes DRC, LVS and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
