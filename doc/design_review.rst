@@ -110,8 +110,8 @@ covers it.
      - serious
      - The preamplifier integrates on its drains, and a latch isolated from the drains decides
        once they have fallen 0.15 to 0.22 V (gain 1.4 to 2.5 in hand runs). The untrimmed sigma
-       fell to 6.07 to 10.71 mV (CI run of commit 6adcd67), still over the plan's 7 mV at four
-       corners; the residual is met.
+       is 6.73 (ss_cold) to 10.38 mV (ff_hot) over the 64 amplifiers a corner (CI run of commit
+       893ade6), still over the plan's 7 mV at four corners; the residual is met.
      - sa_range prints ``preamp_gain`` at every corner; sa_trim prints ``untrimmed_offset_mv``
        (the untrimmed_offset_sigma row) and ``residual_offset_mv``
    * - 14
@@ -120,8 +120,8 @@ covers it.
      - serious
      - A replica of the tail current on a small node fires the latch at a fall set by the current
        and capacitance ratio and half of VDD, not by a threshold. Not met at fs_hot: the main-pair
-       margin at fire is -42.3 mV there, and the gain at fire 1.38 (fs_hot) to 2.52 (ss_cold)
-       against at least 2 (Design failures, Sense amplifier, second design).
+       margin at fire is -42.8 mV there, and the gain at fire 1.41 (fs_hot) to 2.54 (ss_cold)
+       against at least 2 (CI run of commit 893ade6) (Design failures, Sense amplifier, second design).
      - sa_range prints ``main_margin_mv`` and ``aux_margin_mv`` at the decision at codes 0, 15
        and 31, at five corners and in ``make crossings``
    * - 15
@@ -144,8 +144,8 @@ covers it.
        VBN sags and the tail current falls at ss_cold.
      - serious
      - Series switches under the tail sources, whose gates stay on VBN. VBN no longer sags, but
-       it rises at SAE: the tail current 100 ps after SAE is 122.8 to 149.5 % of settled against
-       within 5 % (Design failures, Sense amplifier, second design); not mended yet.
+       it rises at SAE: the tail current 100 ps after SAE is 123.4 to 150 % of settled against
+       within 5 % (CI run of commit 893ade6) (Design failures, Sense amplifier, second design); not mended yet.
      - sa_range prints ``tail_current_pct`` 100 ps after SAE with four amplifiers on one
        sa_bias; resolve_time
    * - 18
@@ -168,9 +168,11 @@ covers it.
      - sa_trim cost about 4.5 CPU minutes a sample, so its 80 samples held the eight cores for
        most of CI.
      - serious
-     - Fewer and shorter trip runs, several searches a run. Not met: a sample still costs 231 to
-       301 s of CPU, because the four ladders' PMOS trees hold 560 of about 1,270 transistors in
-       every sense-path run; the attempts are in Design failures, Tools and flow.
+     - Fewer and shorter trip runs, several searches a run, two runs a sample, the segmented
+       trim DAC (41 transistors a ladder in place of 165) and ngspice's KLU solver. CI took 53
+       minutes (CI run of commit 893ade6). The 90 s a sample is not met: a sample costs 108 to
+       172 s, 58 to 93 s of it the calibration; the five attempts are in Design failures, Tools
+       and flow.
      - the README's cost table and the wall time that ``.ci/run`` prints
    * - 22
      - macro_read at ss, 1.08 V, 85 C stopped with a timestep too small during calibration, and

@@ -175,7 +175,13 @@ at code 16, unless a note names a bench.
   runs of bench/sa_range.py at tt, with 0.5 pF and then 2 pF of kit wire capacitance added on VBN
   in a copy of that netlist (besides sa_bias's 8u x 8u MIM capacitor), printed 129.2 % and
   112.7 %, with the preamplifier gain at 1.88 and 1.85. Decoupling alone does not bring the
-  step within 5 %; the remedy lies where the step is made.
+  step within 5 %; the remedy lies where the step is made. With the segmented ladder (CI run of
+  commit 893ade6) the four items stand about where they were: untrimmed sigma 8.94 to 10.19 mV
+  for amplifier 0 and 6.73 (ss_cold) to 10.38 mV (ff_hot) over the 64 amplifiers a corner, 7.51
+  mV at tt; gain at fire 1.41 (fs_hot), 1.56 (ff_hot), 1.64 (sf_hot), 1.96 (tt) and 2.54
+  (ss_cold); main-pair margin -42.8 mV at fs_hot; tail current 123.4 to 150 %. The amplifiers'
+  mismatch draws differ from the earlier run's, because the ladders, whose devices changed, are
+  instanced before them in every sense-path deck.
 
 Sense-path benches
 ------------------
@@ -283,7 +289,7 @@ Tools and flow
   With KLU, macro_read then ran through at tt, ss_cold, sf_hot and fs_hot (tt figures equal to
   the default solver's to the last digit) and the checkerboard read 512 of 512 bits, twelve
   runs side by side on the eight cores. Every deck of signoff/ophel_macro.toml now uses KLU.
-- **sa_trim still over its CPU budget, three attempts.** Finding 21 of the design review asks for
+- **sa_trim over its CPU budget, attempts 1 to 3.** Finding 21 of the design review asks for
   at most 90 s of CPU a sample; the CI run of commit 125bce8 measured 256 s (tt) to 302 s
   (ss_cold), and CI took 92.6 minutes. Attempt 1 (above, under Sense-path benches) ran the wake
   cycles at a 2.5 ns period and interpolated the trip points, from about 330 s to 250 to 264 s.
@@ -331,7 +337,12 @@ Tools and flow
   (ff_hot) to 41.64 mV (fs_hot) and trim steps of 2.58 to 2.88 mV (2.68 to 3.06 mV before). The
   common mode of TRIMP and TRIMN now moves with the code (856.7 to 945.5 mV at tt), which takes
   the auxiliary pair's saturation margin at the decision down by about 100 mV, to 64.8 mV at
-  fs_hot, and the auxiliary gates sag less at SAE (41 mV at code 31 against 111 mV).
+  fs_hot, and the auxiliary gates sag less at SAE (41 mV at code 31 against 111 mV at tt). In the
+  CI run of commit 893ade6 a sample took 108 to 172 s of CPU (means 121 s at fs_hot to 148 s at
+  ss_cold), the calibration 58 to 93 s of it, and every one of the 80 ended within 2.95 mV.
+  With KLU in the macro decks as well, CI took 53 minutes. A sample is still over the 90 s
+  aimed at: the calibration alone simulates 68 ns at about 1 s of CPU a nanosecond, and the
+  trip runs need 18 pulses of about 3 s each.
 - **CI verdict read from the wrong line.** .ci/run took the last line of its signoff log as the
   verdict, but the step wrapper had written its own exit line after signoff's, so a SIGNOFF OPEN
   run failed CI with exit 1. .ci/run now writes only signoff's output to the log, reads the

@@ -82,8 +82,8 @@ ladders and bias stay on during calibration even when SLEEP is high.
 
 ## Results
 
-Every figure below comes from the CI run of commit 6adcd67 (`bash .ci/run` on a clean clone with
-an empty HOME, 2026-12-26, 5,490 s, SIGNOFF OPEN for signoff/ophel_macro.toml and SIGNOFF PASS
+Every figure below comes from the CI run of commit 893ade6 (`bash .ci/run` on a clean clone with
+an empty HOME, 2026-12-26, 3,177 s, SIGNOFF OPEN for signoff/ophel_macro.toml and SIGNOFF PASS
 for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the drawn
 sense amplifier's extracted netlist (Magic, capacitance only); every other block is a schematic,
 and the calibrator runs in d_cosim.
@@ -94,31 +94,34 @@ and the calibrator runs in d_cosim.
 | calibration_cycles | 40 max | 16 cycles | five corners | macro_read |
 | function_corners | 100 % | 100 % of 72 bits a corner | five corners | macro_read |
 | read_power | 500 uW max | 441 uW (calibrator not counted) | tt | macro_read |
-| residual_offset | 4 mV max | 3.32 mV (fs_hot sample 14); worst a corner 2.64 (tt), 2.82 (ss_cold), 3.30 (ff_hot), 2.61 (sf_hot) | 80 samples | sa_trim |
-| resolve_time | 600 ps max | 597.4 ps (sample 16; the 16 from 564.6 ps up) | ss_cold | sa_trim |
-| trim_range | 30 mV min | 35.9 mV (42.1 mV at fs_hot) | ff_hot | sa_range |
+| residual_offset | 4 mV max | 2.95 mV (fs_hot sample 12); worst a corner 2.64 (tt), 2.61 (ss_cold), 1.90 (ff_hot), 2.79 (sf_hot) | 80 samples | sa_trim |
+| resolve_time | 600 ps max | 592.7 ps (sample 13; the 16 from 575.0 ps up) | ss_cold | sa_trim |
+| trim_range | 30 mV min | 35.4 mV (41.6 mV at fs_hot) | ff_hot | sa_range |
 | read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm |
 | function_typical | 512 bits | 512 bits | tt | macro_checkerboard |
 | mismatch_read_snm, mismatch_write_margin (project rows) | 10 mV min | 211.4 mV, 346.7 mV | 16 samples a corner | bitcell_mismatch |
-| untrimmed_offset_sigma (printed) | none | 6.07 mV (ss_cold) to 10.71 mV (ff_hot), 7.19 mV at tt, against the 7 mV of the plan | 16 samples a corner | sa_trim |
-| trim_step (stretch) | 2.5 mV max | 2.68 mV (tt) to 3.06 mV (fs_hot); unmet | five corners | sa_range |
-| standby_leakage (stretch) | 0.5 uA max | 3.44 uA (0.73 uA at tt); unmet | ff_hot | macro_read |
+| untrimmed_offset_sigma (printed) | none | 8.94 mV (ss_cold) to 10.19 mV (ff_hot), 9.08 mV at tt, amplifier 0 of 16 samples; over all 64 amplifiers a corner 6.73 (ss_cold) to 10.38 mV (ff_hot), against the 7 mV of the plan | 16 samples a corner | sa_trim |
+| trim_step (stretch) | 2.5 mV max | 2.58 mV (ff_hot) to 2.88 mV (fs_hot), 2.68 mV at tt; unmet | five corners | sa_range |
+| standby_leakage (stretch) | 0.5 uA max | 3.38 uA (0.70 uA at tt); unmet | ff_hot | macro_read |
 | model_agreement, logic and flow rows | | not built yet | | |
 
 The same run prints, beside the rows: a data-line split at SAE of 57.0 mV (ff_hot, sf_hot) to
 83.9 mV (ss_cold) and a kickback at SAE of 0 % at every corner (macro_read); a code-16 offset of
--2.75 mV (ss_cold) to -4.04 mV (ff_hot), against about -1.3 mV for the schematic; a preamplifier
-gain at fire of 1.38 (fs_hot) to 2.52 (ss_cold), under the 2 of the plan at fs_hot, ff_hot,
-sf_hot and tt; a main-pair saturation margin at fire of -42.3 mV at fs_hot, where the main pair
-has just left saturation, and 7.9 to 75.7 mV elsewhere; and a tail current 100 ps after SAE of
-122.8 to 149.5 % of settled, against within 5 % in the plan (sa_range). The rows those items of
-the plan serve are met; Design failures, Sense amplifier, second design, has them.
+-2.97 mV (ss_cold) to -4.14 mV (ff_hot); a preamplifier gain at fire of 1.41 (fs_hot) to 2.54
+(ss_cold), under the 2 of the plan at fs_hot, ff_hot, sf_hot and tt; a main-pair saturation
+margin at fire of -42.8 mV at fs_hot, where the main pair has just left saturation, and 7.2 to
+73.4 mV elsewhere; an auxiliary-pair margin of 64.8 mV (fs_hot) to 357.6 mV (ff_hot); and a tail
+current 100 ps after SAE of 123.4 to 150 % of settled, against within 5 % in the plan
+(sa_range). The rows those items of the plan serve are met; Design failures, Sense amplifier,
+second design, has them. The planted fault fault_trim_reversed printed trim ranges of -46.2 to
+-41.2 mV and was caught, and the forced-offset calibrations of `make test` ended at codes 2 and
+29 (tt), 0 and 31 (ss_cold) and 5 and 25 (ff_hot).
 
 `make crossings` ran every bench through at the five crossings of the specification's ranges
 with every row met (commit 6f1c755, segmented trim DAC, KLU solver; Crossings note).
 
-The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, `signoff run` on commit
-bdc400c) passes DRC, LVS and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
+The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, in the same CI run) passes
+DRC, LVS, its planted fault fault_layout and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
 ss_cold and 220.4 ps at ff_hot with SAE from a kit buffer. Its area is 428 um2.
 
 ![Sense amplifier layout](doc/sense_amp_layout.png)
@@ -168,33 +171,38 @@ compares them with their generators' output.
 
 ## Simulation cost
 
-One ngspice thread a run. The figures are from the CI run of commit 6adcd67 on the eight cores:
+One ngspice thread a run. The figures are from the CI run of commit 893ade6 on the eight cores:
 CPU seconds as sa_trim records them for its own runs, and wall time from the run folders
-elsewhere, each run sharing the machine with seven others.
+elsewhere, each run sharing the machine with seven to fourteen others.
 
 | Bench | Runs in CI | Each | In all |
 |---|---|---|---|
-| sa_trim, 16 samples at five corners | 80 | 227 to 346 s CPU (means 247 s at fs_hot to 303 s at ff_hot), 110 to 184 s of it the calibration | about 375 CPU minutes |
-| macro_checkerboard, eight parts of 52 cycles | 8 | 22.7 to 23.4 minutes wall | about 184 minutes |
-| macro_read, 54 cycles | 5 | 22.6 (sf_hot) to 29.8 minutes (ff_hot) wall | about 124 minutes |
-| sa_range, five corners, and fault_trim_reversed | 10 | 3.0 to 4.0 minutes wall | about 35 minutes |
-| make test: unit tests and three forced-offset calibrations | 3 | 133 s wall for the step | about 6 minutes |
+| sa_trim, 16 samples at five corners | 80 | 108 to 172 s CPU (means 121 s at fs_hot to 148 s at ss_cold), 58 to 93 s of it the calibration | about 178 CPU minutes |
+| macro_checkerboard, eight parts of 52 cycles | 8 | 16.0 to 16.7 minutes wall | about 131 minutes |
+| macro_read, 54 cycles | 5 | 15.4 (sf_hot) to 17.8 minutes (ss_cold) wall | about 83 minutes |
+| sa_range, five corners, and fault_trim_reversed | 10 | 1.0 to 1.6 minutes wall | about 12 minutes |
+| make test: unit tests and three forced-offset calibrations | 3 | 78 s wall for the step | about 3 minutes |
 | bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 minutes |
 
-That is about 730 minutes of runs on eight cores. CI took 5,490 s (91.5 minutes), over the
-60 minutes it must keep, and sa_trim holds it there: the four trim ladders' PMOS trees are 560 of
-about 1,270 transistors in every sense-path run, the calibration simulates 68 ns at about 2 s of
-CPU a nanosecond, and a trip pulse costs about 4 s more. Design failures, Tools and flow, has the
-three attempts on it (a shorter wake, a cheaper DAC that loaded its taps, and solver settings)
-and what each gave. Signoff starts the checkerboard after the last sa_trim sample, so its parts
-end the run; macro_read at ff_hot took 29.8 minutes, over the 25 aimed at for a single run.
+That is about 410 minutes of runs on eight cores, and CI took 3,177 s (53 minutes), inside the
+60 minutes it must keep but over the 45 aimed at. A sa_trim sample still costs more than the
+90 s aimed at; its calibration simulates 68 ns at about 1 s of CPU a nanosecond. Signoff starts
+the runs in the order of the rows, the locked ones first: macro_read (read_access) at once,
+then the sa_trim samples, sa_range and the bitcell benches, and the checkerboard
+(function_typical) only when the last of those has started, 33 minutes into the run, so its
+parts end the run; the order of the benches in signoff/ophel_macro.toml does not change this.
+Design failures, Tools and flow, has the five attempts on sa_trim's cost. The segmented trim
+DAC (41 transistors a ladder in place of 165) halved a sample, and with it and ngspice's KLU
+solver, now in every deck, a macro_read run went from 22.6 to 29.8 minutes in the CI run of
+commit 6adcd67 down to 15.4 to 17.8.
 
 The macro with its bench drivers and loads holds about 4,500 elements and 12,744 circuit
-equations. ngspice's KLU solver cut the macro's matrix factor time to a third and ran a
-sense-path calibration 16 % faster, but it stopped macro_read at ff_hot with a timestep too
-small, so the macro's decks keep the default solver. The sense-path decks of sa_trim use KLU,
-whose operating point converged at sf_hot sample 5 where the default solver's failed. Eight copies of a macro run side by side on the
-eight cores run at nearly the speed of one; more simulations than cores is what slows them.
+equations. ngspice's KLU solver cuts the macro's matrix factor time to a third; side by side at
+ff_hot, macro_read took 18.0 minutes with it and 30.2 minutes with the default solver and
+printed the same figures. An earlier design had stopped there with KLU (Design failures, Tools
+and flow). KLU also converged on the operating point of a calibration at sf_hot, sample 5, where
+the default solver failed. Eight copies of a macro run side by side on the eight cores run at
+nearly the speed of one; more simulations than cores is what slows them.
 
 The schematics were first typed out by scratch scripts, which are not kept, and are edited in
 xschem from here on.
