@@ -219,6 +219,16 @@ Sense-path benches
   -6.4 mV and -3.8 mV, and the -8 mV resolve pulses kept landing 1.7 to 2.5 mV short of their
   target. The amplifier itself kept a memory of its last decision (see "Each decision biased
   the next" above), which the latch resets and stop switches remove.
+- **A trip point that moved with the pulses around it.** Two hand runs of sa_trim at tt, samples
+  1 and 2, once with the old searches and once with a first version of the two-run searches
+  (tree ladder, same draws), gave the same codes, and the residuals at VDD and at the read
+  common mode moved by 0.2 mV or less for 15 of the 16, but amplifier 2 of sample 2 at VDD moved
+  from -1.08 mV to +0.12 mV: the old runs had it decide 1
+  at -1.06 mV, the new ones 0 at -1.36 and -0.57 mV, each as the first pulse of a run. The cause
+  is not traced; the first pulse of a run starts from the operating point, and the other
+  amplifiers' pulses, which differ between the two schemes, share VBN and SAE with it. The
+  worst residual of the CI run of commit 893ade6 is 2.95 mV, so a move of that size is inside
+  the 4 mV row, but not by much.
 
 - **Device probes on the extracted netlist.** sa_range read the main and auxiliary devices' Vth
   and the tail current as ``@n.xsa0.xmmain_p...`` vectors, which the extracted netlist does not
