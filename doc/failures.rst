@@ -292,8 +292,8 @@ Tools and flow
 - **KLU solver stopped macro_read.** ngspice's KLU solver ran a sense-path calibration 16 %
   faster with the same codes, but in CI it stopped macro_read at ff_hot at 25.9 ns with a
   timestep too small, where the default solver had run that corner through. The options kept
-  the default solver. On the current design (drawn sense amplifier, commit 6346503 with the
-  sense-path changes of the next commit) macro_read at ff_hot ran through with KLU in 18.0
+  the default solver. On the design of commit 6346503 (tree ladder, drawn sense amplifier,
+  with the sense-path changes of the next commit) macro_read at ff_hot ran through with KLU in 18.0
   minutes, beside the same run on the default solver, which took 30.2 minutes, and both printed
   the same figures to the last digit (access 0.876 ns, read power 566.54 uW, standby 3.4386 uA).
   With KLU, macro_read then ran through at tt, ss_cold, sf_hot and fs_hot (tt figures equal to

@@ -188,9 +188,9 @@ That is about 410 minutes of runs on eight cores, and CI took 3,177 s (53 minute
 60 minutes it must keep but over the 45 aimed at. A sa_trim sample still costs more than the
 90 s aimed at; its calibration simulates 68 ns at about 1 s of CPU a nanosecond. Signoff starts
 the runs in the order of the rows, the locked ones first: macro_read (read_access) at once,
-then the sa_trim samples, sa_range and the bitcell benches, and the checkerboard
-(function_typical) only when the last of those has started, 33 minutes into the run, so its
-parts end the run; the order of the benches in signoff/ophel_macro.toml does not change this.
+then the sa_trim samples, sa_range and bitcell_snm, and the checkerboard (function_typical) only
+when all of those have started, 33 minutes after signoff began, so its parts end the run; the
+order of the benches in signoff/ophel_macro.toml does not change this.
 Design failures, Tools and flow, has the five attempts on sa_trim's cost. The segmented trim
 DAC (41 transistors a ladder in place of 165) halved a sample, and with it and ngspice's KLU
 solver, now in every deck, a macro_read run went from 22.6 to 29.8 minutes in the CI run of
