@@ -98,9 +98,9 @@ class Search:
     The first run tries each magnitude of first on either side of zero. Each later run tries count
     differentials around the interpolated trip point, a pitch apart, the pitch being a sixteenth of
     the bracket or delta, whichever is larger; with delta under tolerance, a run whose pulses
-    straddle the trip point ends the search. The search is done once the
-    bracket is no wider than tolerance, or, where clipped, once the trip point is known to lie
-    beyond the window edge, which is then its value.
+    straddle the trip point ends the search. The search is done once the bracket is no wider than
+    tolerance, or, where clipped, once the trip point is known to lie beyond the window edge,
+    which is then its value.
 
     Near its trip point a comparator may decide 0 slightly above a differential at which it
     decided 1, since its decision is resolved no finer than a fraction of a millivolt. Such
