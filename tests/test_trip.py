@@ -190,11 +190,11 @@ class SearchTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, count=1)
 
-    def misjudged(self, estimate, count=3):
-        """A search whose first run interpolates to estimate, from -4 and +4 mV."""
+    def misjudged(self, estimate, count=3, reached=(-4e-3, 4e-3)):
+        """A search whose first run interpolates to estimate, from the two differentials reached."""
         search = trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, count)
-        search.add(point(-4e-3, estimate, offset=0.0))
-        search.add(point(4e-3, estimate, offset=0.0))
+        for differential in reached:
+            search.add(point(differential, estimate, offset=0.0))
         return search
 
     def test_second_run_is_three_pulses_a_pitch_apart(self):
@@ -221,9 +221,7 @@ class SearchTest(unittest.TestCase):
 
     def test_first_pulses_landing_wide_keep_the_pitch(self):
         # at ss_cold the first pulses reach about +-6 mV for +-4 mV aimed at
-        search = trip.Search(4e-3, 16e-3, 0.8e-3, 1e-3, 0.15, True, 3)
-        search.add(point(-6.2e-3, -0.4e-3, offset=0.0))
-        search.add(point(5.9e-3, -0.4e-3, offset=0.0))
+        search = self.misjudged(-0.4e-3, reached=(-6.2e-3, 5.9e-3))
         targets = search.targets()
         self.assertAlmostEqual(targets[1] - targets[0], 0.8e-3, delta=1e-9)
         for target in targets:
