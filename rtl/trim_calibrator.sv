@@ -10,10 +10,22 @@ module trim_calibrator #(
   output logic        ready
 );
 
+  // CLOCK GATE
+  // Latch-and-AND gate that stops every register once READY is high; the asynchronous reset
+  // clears READY and so opens it again. The latch is transparent while clk is low, so the enable
+  // cannot change under a high clock. The kit's integrated gate is dont-use in the stock flow.
+  logic enable_latched;
+  logic gated_clk;
+
+  always_latch
+    if (!clk) enable_latched = !ready;
+
+  assign gated_clk = clk & enable_latched;
+
   // RESET SYNCHRONISER
   logic [1:0] rst_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
 
@@ -28,7 +40,7 @@ module trim_calibrator #(
   logic [2:0] bit_index;
   logic       settled;
 
-  always_ff @(posedge clk or negedge rst_sync_n)
+  always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
       code      <= {4{5'b10000}};
       bit_index <= 3'd4;
