@@ -105,14 +105,15 @@ def vbn_before(table, start):
 
 # RUNS
 class Bench:
-    def __init__(self, env):
+    def __init__(self, env, codes=CODES):
         self.env = env
+        self.codes = list(codes)
         self.runs = 0
-        self.measured = [{} for _ in CODES]
+        self.measured = [{} for _ in codes]
         self.vbn = 0.0
 
     def simulate(self, pulses):
-        segments = [(list(CODES), pulses)]
+        segments = [(self.codes, pulses)]
         stimuli = loop.trip_stimuli(self.env.vdd, segments)
         stimuli += f".param vbn_settled={self.vbn:.6f}\n"
         self.runs += 1
@@ -130,13 +131,17 @@ class Bench:
         return found
 
 
+def trip_points(bench):
+    """Trip point of each amplifier at its code, as (trip points, lows, highs) of the cell-current bisection."""
+    # a higher differential current lowers INN and moves the decision toward OUT = 1
+    lows, highs = trip.bracket(bench.decide, len(bench.codes), -WINDOW_UA, WINDOW_UA, STEPS, rising=True)
+    return bracket_trips(bench.measured, lows, highs), lows, highs
+
+
 def main():
     env = Environment()
     bench = Bench(env)
-
-    # a higher differential current lowers INN and moves the decision toward OUT = 1
-    lows, highs = trip.bracket(bench.decide, len(CODES), -WINDOW_UA, WINDOW_UA, STEPS, rising=True)
-    trips = bracket_trips(bench.measured, lows, highs)
+    trips, lows, highs = trip_points(bench)
     centres = [(low + high) / 2 for low, high in zip(lows, highs)]
     at_trip = loop.Pulse(centres)
     plus = loop.Pulse([centre + GAIN_STEP_UA for centre in centres])

@@ -1,0 +1,98 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import icarus  # noqa: E402
+import macro_measure as measure  # noqa: E402
+import model_table  # noqa: E402
+import noise  # noqa: E402
+import sa_range  # noqa: E402
+import sense_loop as loop  # noqa: E402
+
+# code 8 is not a parameter of the model; its trip point shows how far the straight line between
+# codes 0 and 16 holds
+CODES = (0, 16, 31, 8)
+UNTRIMMED_MV = (-30.0, -8.0, 5.0, 30.0)  # systematic part included
+NOISE_SEED = 1
+
+
+def table_part(env, trips, noise_uv):
+    trip_at = dict(zip(CODES, trips))
+    return {
+        "corner": env.corner, "vdd_v": env.vdd, "temp_c": env.temp, "vref_v": env.vref,
+        "trip_code0_mv": 1e3 * trip_at[0], "trip_code16_mv": 1e3 * trip_at[16], "trip_code31_mv": 1e3 * trip_at[31],
+        "noise_uv": noise_uv,
+    }
+
+
+def line_error_mv(trips):
+    """Trip point at code 8 less the model's straight line from code 0 to code 16, in mV."""
+    trip_at = dict(zip(CODES, trips))
+    return 1e3 * (trip_at[8] - (trip_at[0] + trip_at[16]) / 2)
+
+
+def offsets(untrimmed_mv, systematic_mv):
+    """Each amplifier's own offset that puts its untrimmed offset at the wanted value."""
+    return {f"OFFSET{amplifier}_MV": value - systematic_mv for amplifier, value in enumerate(untrimmed_mv)}
+
+
+class Environment(sa_range.Environment):
+    def __init__(self, variables=os.environ):
+        super().__init__(variables)
+        try:
+            self.corner = variables["SIGNOFF_CORNER"]
+            self.temp = float(variables["SIGNOFF_TEMP"])
+            self.vref = float(variables["SIGNOFF_VREF"])
+        except KeyError as error:
+            raise measure.MeasureError(f"{error.args[0]} is not set") from None
+        except ValueError:
+            raise measure.MeasureError("SIGNOFF_TEMP or SIGNOFF_VREF is not a number") from None
+
+
+def main():
+    env = Environment()
+
+    # TRANSISTORS
+    bench = sa_range.Bench(env, CODES)
+    trips, _, _ = sa_range.trip_points(bench)
+    noise_uv = noise.total_noise_uv(env.folder / "noise", env.header, env.netlist)
+    part = table_part(env, trips, noise_uv)
+    model_table.write(env.folder / "trim_table.txt", part, f"trim part at {env.corner}",
+                      model_table.CORNER + model_table.TRIM)
+
+    # MODEL
+    # The committed table of the corner gives the timing part, which the calibration does not use.
+    values = model_table.merged(part, model_table.TRIM, model_table.committed(env.corner))
+    table = env.folder / "model_trim_table.txt"
+    model_table.write(table, values, f"committed {env.corner} table with the trim part of this run")
+    parameters = {"TABLE": str(table), "VREF_V": env.vref, "NOISE_SEED": NOISE_SEED}
+    parameters.update(offsets(UNTRIMMED_MV, part["trip_code16_mv"]))
+    text = icarus.simulate(env.folder, "model_trim", "model_trim_tb",
+                           [icarus.ROOT / "bench" / "model_trim_tb.sv", *icarus.MODEL], parameters)
+
+    figures = {
+        "trip_code0_mv": part["trip_code0_mv"],
+        "trip_code16_mv": part["trip_code16_mv"],
+        "trip_code31_mv": part["trip_code31_mv"],
+        "line_error_code8_mv": line_error_mv(trips),
+        "noise_uv": noise_uv,
+        "trim_range_mv": icarus.figure(text, "trim_range_mv"),
+        "residual_mv": icarus.figure(text, "residual_mv"),
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (loop.SimulationError, measure.MeasureError, icarus.SimulationError, model_table.TableError,
+            ValueError, OSError) as error:
+        print(f"model_trim: {error}", file=sys.stderr)
+        sys.exit(1)
