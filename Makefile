@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff crossings clean
+.PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff flow crossings clean
 
 all: setup netlist cosim layout check-generated
 
@@ -82,6 +82,12 @@ checkerboard: all
 
 signoff: all
 	signoff run signoff/ophel_macro.toml
+
+# FLOW
+# The calibrator through the stock OpenROAD flow, by hand; signoff runs the same script as its flow bench
+flow:
+	rm -rf build/flow
+	$(PYTHON) flow/run_flow.py build/flow
 
 # CROSSINGS
 # Outside CI and sign-off. JOBS simulations at a time, one ngspice thread each.
