@@ -8,7 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import icarus  # noqa: E402
 import macro_measure as measure  # noqa: E402
 import model_table  # noqa: E402
-import noise  # noqa: E402
+import sa_noise  # noqa: E402
 import sa_range  # noqa: E402
 import sense_loop as loop  # noqa: E402
 
@@ -58,7 +58,7 @@ def main():
     # TRANSISTORS
     bench = sa_range.Bench(env, CODES)
     trips, _, _ = sa_range.trip_points(bench)
-    noise_uv = noise.total_noise_uv(env.folder / "noise", env.header, env.netlist)
+    noise_uv = sa_noise.run(env.folder / "noise", env.header, env.netlist)["total_noise_uv"]
     part = table_part(env, trips, noise_uv)
     model_table.write(env.folder / "trim_table.txt", part, f"trim part at {env.corner}",
                       model_table.CORNER + model_table.TRIM)
@@ -93,6 +93,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (loop.SimulationError, measure.MeasureError, icarus.SimulationError, model_table.TableError,
-            ValueError, OSError) as error:
+            sa_noise.NoiseError, ValueError, OSError) as error:
         print(f"model_trim: {error}", file=sys.stderr)
         sys.exit(1)
