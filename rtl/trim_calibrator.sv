@@ -39,6 +39,11 @@ module trim_calibrator #(
   logic [2:0] wake;
   logic [2:0] bit_index;
   logic       settled;
+  logic [3:0] sampled;
+
+  // DOUT keeps toggling in reads after READY, so the decisions are cut off at the input to keep
+  // the search logic still.
+  assign sampled = decision & {4{cal}};
 
   always_ff @(posedge gated_clk or negedge rst_sync_n)
     if (!rst_sync_n) begin
@@ -54,7 +59,7 @@ module trim_calibrator #(
       settled <= !settled;
       if (settled) begin
         for (int amp = 0; amp < 4; amp++) begin
-          if (decision[amp]) code[5*amp + int'(bit_index)] <= 1'b0;
+          if (sampled[amp]) code[5*amp + int'(bit_index)] <= 1'b0;
           if (bit_index != 3'd0) code[5*amp + int'(bit_index) - 1] <= 1'b1;
         end
         if (bit_index == 3'd0) begin
