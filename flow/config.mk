@@ -30,6 +30,10 @@ export CTS_BUF_DISTANCE = 100
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets gated_clk \
   -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE)
 
+# Only the outputs are buffered. The decisions come straight from the macro's DOUT drivers, and an
+# input buffer on each would toggle with DOUT in every read after READY.
+export BUFFER_PORTS_ARGS = -outputs
+
 # ROUTING
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 

@@ -11,10 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
 
-# Bench for the power window. The logic bench replaces it once it exists; a bench of several files
-# can be given as an iverilog command file (.f).
-TESTBENCH = FLOW / "power_tb.sv"
-SCOPE = "power_tb.calibrator"
+# The logic bench drives the power window, around the model of the typical corner with the routed
+# calibrator in place of its RTL.
+TESTBENCH = (ROOT / "bench" / "logic_tb.sv", ROOT / "model" / "ophel_macro.sv")
+TESTBENCH_OPTIONS = ("-DGATE_LEVEL", f'-Plogic_tb.TABLE="{ROOT / "model" / "tables" / "tt.txt"}"')
+SCOPE = "logic_tb.dut.calibrator"
 
 PLATFORM = "ihp-sg13g2"
 DESIGN = "trim_calibrator"
@@ -216,13 +217,17 @@ def read(path, what):
 
 
 def window_probe(path, vcd):
-    """A second top module that dumps the calibrator from a few cycles after READY."""
+    """A second top module that dumps the calibrator from a few cycles after READY.
+
+    Icarus 13 finds an unknown in the concatenation of these three netlist ports where there is
+    none, so each is tested on its own.
+    """
     path.write_text(f"""`timescale 1ns / 1ps
 module power_window;
   initial begin
     wait ({SCOPE}.ready === 1'b1);
     repeat ({SETTLE_CYCLES}) @(posedge {SCOPE}.clk);
-    if ($isunknown({{{SCOPE}.code, {SCOPE}.cal, {SCOPE}.ready}}))
+    if ($isunknown({SCOPE}.code) || $isunknown({SCOPE}.cal) || $isunknown({SCOPE}.ready))
       $fatal(1, "power window: unknown output after READY");
     $dumpfile("{vcd}");
     $dumpvars(0, {SCOPE});
@@ -293,9 +298,9 @@ def main(arguments):
     vcd = folder / "power_window.vcd"
     window_probe(probe, vcd)
     cells = Path(pdk_root) / PLATFORM / "libs.ref" / "sg13g2_stdcell" / "verilog"
-    bench = ["-c", str(TESTBENCH)] if TESTBENCH.suffix == ".f" else [str(TESTBENCH)]
     run(["iverilog", "-g2012", "-o", str(folder / "power.vvp"), "-s", SCOPE.split(".")[0], "-s", "power_window",
-         *bench, str(probe), str(netlist), str(cells / "sg13g2_stdcell.v"), str(cells / "sg13g2_udp.v")],
+         *TESTBENCH_OPTIONS, *map(str, TESTBENCH), str(probe), str(netlist), str(cells / "sg13g2_stdcell.v"),
+         str(cells / "sg13g2_udp.v")],
         folder / "iverilog.log", TOOL_MINUTES, env=env)
     simulation = run(["vvp", "-n", str(folder / "power.vvp")], folder / "vvp.log", TOOL_MINUTES, env=env,
                      cwd=folder)

@@ -39,10 +39,11 @@ module trim_calibrator #(
   logic [2:0] wake;
   logic [2:0] bit_index;
   logic       settled;
-  logic [3:0] sampled;
+  (* keep *) logic [3:0] sampled;
 
   // DOUT keeps toggling in reads after READY, so the decisions are cut off at the input to keep
-  // the search logic still.
+  // the search logic still. keep holds the cut in synthesis, which would otherwise spread each
+  // decision over half a dozen gates.
   assign sampled = decision & {4{cal}};
 
   always_ff @(posedge gated_clk or negedge rst_sync_n)
