@@ -2,14 +2,13 @@
 `timescale 1ps / 1fs
 
 module logic_tb #(
-  parameter TABLE = "model/tables/tt.txt",
-  parameter VCD = ""  // after-READY activity of the calibrator, for the power report
+  parameter TABLE = "model/tables/tt.txt"
 );
 
   localparam real PERIOD_PS = 5000.0;
   localparam real INPUT_DELAY_PS = 250.0;  // as the transistor benches drive the pins
   localparam int  CALIBRATION_EDGES = 16;
-  localparam int  POWER_CYCLES = 100;
+  localparam int  POWER_CYCLES = 200;  // the flow's power window lies inside them
 
   // Unequal offsets of both signs at the reset code, systematic part excluded. The outer two lie
   // beyond the trim range, so their codes saturate at 0 and 31.
@@ -156,16 +155,11 @@ module logic_tb #(
     read_word(6'd63, 4'hC, "after calibration");
 
     // continuous reads with DOUT toggling, the state whose activity the power report uses
-    if (VCD != "") begin
-      $dumpfile(VCD);
-      $dumpvars(0, dut.calibrator);
-    end
     for (int cycle = 0; cycle < POWER_CYCLES; cycle++) begin
       {CE, WE, A} = {2'b10, cycle % 2 ? 6'd0 : 6'd1};
       next_cycle();
     end
     CE = 1'b0;
-    if (VCD != "") $dumpoff;
     check(dut.code === held_code, "the codes moved while reading");
 
     // reset in the middle of a search, and a write that CAL must block

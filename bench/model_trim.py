@@ -15,7 +15,10 @@ import sense_loop as loop  # noqa: E402
 # code 8 is not a parameter of the model; its trip point shows how far the straight line between
 # codes 0 and 16 holds
 CODES = (0, 16, 31, 8)
-UNTRIMMED_MV = (-30.0, -8.0, 5.0, 30.0)  # systematic part included
+# Own offsets, on top of the corner's systematic offset. The trim range is measured from zero
+# input on an amplifier without mismatch, so it is the own offset that it must cover, and the
+# outer two sit at the +-30 mV that the trim range must reach.
+OWN_OFFSETS_MV = (-30.0, -8.0, 5.0, 30.0)
 NOISE_SEED = 1
 
 
@@ -32,11 +35,6 @@ def line_error_mv(trips):
     """Trip point at code 8 less the model's straight line from code 0 to code 16, in mV."""
     trip_at = dict(zip(CODES, trips))
     return 1e3 * (trip_at[8] - (trip_at[0] + trip_at[16]) / 2)
-
-
-def offsets(untrimmed_mv, systematic_mv):
-    """Each amplifier's own offset that puts its untrimmed offset at the wanted value."""
-    return {f"OFFSET{amplifier}_MV": value - systematic_mv for amplifier, value in enumerate(untrimmed_mv)}
 
 
 class Environment(sa_range.Environment):
@@ -69,7 +67,7 @@ def main():
     table = env.folder / "model_trim_table.txt"
     model_table.write(table, values, f"committed {env.corner} table with the trim part of this run")
     parameters = {"TABLE": str(table), "VREF_V": env.vref, "NOISE_SEED": NOISE_SEED}
-    parameters.update(offsets(UNTRIMMED_MV, part["trip_code16_mv"]))
+    parameters.update({f"OFFSET{amplifier}_MV": value for amplifier, value in enumerate(OWN_OFFSETS_MV)})
     text = icarus.simulate(env.folder, "model_trim", "model_trim_tb",
                            [icarus.ROOT / "bench" / "model_trim_tb.sv", *icarus.MODEL], parameters)
 

@@ -126,10 +126,6 @@ class ModelTrimTest(unittest.TestCase):
         self.assertAlmostEqual(model_trim.line_error_mv([0.040, -0.004, -0.045, 0.0195]), 1.5)
         self.assertAlmostEqual(model_trim.line_error_mv([0.040, -0.004, -0.045, 0.0165]), -1.5)
 
-    def test_offsets_exclude_the_systematic_part(self):
-        own = model_trim.offsets((-30.0, -8.0, 5.0, 30.0), -3.5)
-        self.assertEqual(own, {"OFFSET0_MV": -26.5, "OFFSET1_MV": -4.5, "OFFSET2_MV": 8.5, "OFFSET3_MV": 33.5})
-
 
 class ModelEquationsTest(unittest.TestCase):
     """The model run on the made-up table, against answers worked by hand."""
