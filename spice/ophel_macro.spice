@@ -1,6 +1,10 @@
 * ophel-macro: 256-bit 6T SRAM, 16 x 16, 4-bit word through a 4:1 column mux
-.subckt ophel_macro CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 SLEEP
-+ DOUT0 DOUT1 DOUT2 DOUT3 READY VREF VDD VSS
+* The core is the macro without its calibrator, so that a bench can force CAL and the codes.
+* Its registers and output latches take their initial state from the level above.
+.subckt ophel_macro_core CLK CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 SLEEP CAL
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 CODE8 CODE9
++ CODE10 CODE11 CODE12 CODE13 CODE14 CODE15 CODE16 CODE17 CODE18 CODE19
++ DOUT0 DOUT1 DOUT2 DOUT3 VREF VDD VSS
 
 * INPUT REGISTERS
 xreg_a0 A0 CLK a_q0 VDD VSS input_reg
@@ -16,7 +20,7 @@ xreg_din1 DIN1 CLK din_q1 VDD VSS input_reg
 xreg_din2 DIN2 CLK din_q2 VDD VSS input_reg
 xreg_din3 DIN3 CLK din_q3 VDD VSS input_reg
 xreg_sleep SLEEP CLK sleep_q VDD VSS input_reg
-xreg_cal cal CLK cal_q VDD VSS input_reg
+xreg_cal CAL CLK cal_q VDD VSS input_reg
 
 * DECODE
 * A[3:2] and A[5:4] pick the row, A[1:0] the column of four
@@ -91,6 +95,14 @@ xout0 out0 out_b0 DOUT0 VDD VSS dout_latch
 xout1 out1 out_b1 DOUT1 VDD VSS dout_latch
 xout2 out2 out_b2 DOUT2 VDD VSS dout_latch
 xout3 out3 out_b3 DOUT3 VDD VSS dout_latch
+.ends ophel_macro_core
+
+.subckt ophel_macro CLK RST_N CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 SLEEP
++ DOUT0 DOUT1 DOUT2 DOUT3 READY VREF VDD VSS
+xcore CLK CE WE A0 A1 A2 A3 A4 A5 DIN0 DIN1 DIN2 DIN3 SLEEP cal
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ code10 code11 code12 code13 code14 code15 code16 code17 code18 code19
++ DOUT0 DOUT1 DOUT2 DOUT3 VREF VDD VSS ophel_macro_core
 
 * CALIBRATOR
 * The calibrator runs in d_cosim. Its bridges switch at 0.3 and 0.7 of VDD with 20 ps delays
@@ -128,24 +140,25 @@ xbuf_code18 code18 a_code18 VDD VSS sg13g2_buf_1
 xbuf_code19 code19 a_code19 VDD VSS sg13g2_buf_1
 .model calibrator_in adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=20p fall_delay=20p
 .model calibrator_out dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=20p t_fall=20p
+
 * INITIAL STATE
 * every register starts at 0 except CAL, which the calibrator holds at 1 from reset
-.ic v(xreg_a0.master)=0 v(xreg_a0.master_b)={vdd} v(xreg_a0.slave)={vdd} v(xreg_a0.slave_b)=0
-.ic v(xreg_a1.master)=0 v(xreg_a1.master_b)={vdd} v(xreg_a1.slave)={vdd} v(xreg_a1.slave_b)=0
-.ic v(xreg_a2.master)=0 v(xreg_a2.master_b)={vdd} v(xreg_a2.slave)={vdd} v(xreg_a2.slave_b)=0
-.ic v(xreg_a3.master)=0 v(xreg_a3.master_b)={vdd} v(xreg_a3.slave)={vdd} v(xreg_a3.slave_b)=0
-.ic v(xreg_a4.master)=0 v(xreg_a4.master_b)={vdd} v(xreg_a4.slave)={vdd} v(xreg_a4.slave_b)=0
-.ic v(xreg_a5.master)=0 v(xreg_a5.master_b)={vdd} v(xreg_a5.slave)={vdd} v(xreg_a5.slave_b)=0
-.ic v(xreg_ce.master)=0 v(xreg_ce.master_b)={vdd} v(xreg_ce.slave)={vdd} v(xreg_ce.slave_b)=0
-.ic v(xreg_we.master)=0 v(xreg_we.master_b)={vdd} v(xreg_we.slave)={vdd} v(xreg_we.slave_b)=0
-.ic v(xreg_din0.master)=0 v(xreg_din0.master_b)={vdd} v(xreg_din0.slave)={vdd} v(xreg_din0.slave_b)=0
-.ic v(xreg_din1.master)=0 v(xreg_din1.master_b)={vdd} v(xreg_din1.slave)={vdd} v(xreg_din1.slave_b)=0
-.ic v(xreg_din2.master)=0 v(xreg_din2.master_b)={vdd} v(xreg_din2.slave)={vdd} v(xreg_din2.slave_b)=0
-.ic v(xreg_din3.master)=0 v(xreg_din3.master_b)={vdd} v(xreg_din3.slave)={vdd} v(xreg_din3.slave_b)=0
-.ic v(xreg_sleep.master)=0 v(xreg_sleep.master_b)={vdd} v(xreg_sleep.slave)={vdd} v(xreg_sleep.slave_b)=0
-.ic v(xreg_cal.master)={vdd} v(xreg_cal.master_b)=0 v(xreg_cal.slave)=0 v(xreg_cal.slave_b)={vdd}
-.ic v(xout0.state)=0 v(xout0.state_b)={vdd}
-.ic v(xout1.state)=0 v(xout1.state_b)={vdd}
-.ic v(xout2.state)=0 v(xout2.state_b)={vdd}
-.ic v(xout3.state)=0 v(xout3.state_b)={vdd}
+.ic v(xcore.xreg_a0.master)=0 v(xcore.xreg_a0.master_b)={vdd} v(xcore.xreg_a0.slave)={vdd} v(xcore.xreg_a0.slave_b)=0
+.ic v(xcore.xreg_a1.master)=0 v(xcore.xreg_a1.master_b)={vdd} v(xcore.xreg_a1.slave)={vdd} v(xcore.xreg_a1.slave_b)=0
+.ic v(xcore.xreg_a2.master)=0 v(xcore.xreg_a2.master_b)={vdd} v(xcore.xreg_a2.slave)={vdd} v(xcore.xreg_a2.slave_b)=0
+.ic v(xcore.xreg_a3.master)=0 v(xcore.xreg_a3.master_b)={vdd} v(xcore.xreg_a3.slave)={vdd} v(xcore.xreg_a3.slave_b)=0
+.ic v(xcore.xreg_a4.master)=0 v(xcore.xreg_a4.master_b)={vdd} v(xcore.xreg_a4.slave)={vdd} v(xcore.xreg_a4.slave_b)=0
+.ic v(xcore.xreg_a5.master)=0 v(xcore.xreg_a5.master_b)={vdd} v(xcore.xreg_a5.slave)={vdd} v(xcore.xreg_a5.slave_b)=0
+.ic v(xcore.xreg_ce.master)=0 v(xcore.xreg_ce.master_b)={vdd} v(xcore.xreg_ce.slave)={vdd} v(xcore.xreg_ce.slave_b)=0
+.ic v(xcore.xreg_we.master)=0 v(xcore.xreg_we.master_b)={vdd} v(xcore.xreg_we.slave)={vdd} v(xcore.xreg_we.slave_b)=0
+.ic v(xcore.xreg_din0.master)=0 v(xcore.xreg_din0.master_b)={vdd} v(xcore.xreg_din0.slave)={vdd} v(xcore.xreg_din0.slave_b)=0
+.ic v(xcore.xreg_din1.master)=0 v(xcore.xreg_din1.master_b)={vdd} v(xcore.xreg_din1.slave)={vdd} v(xcore.xreg_din1.slave_b)=0
+.ic v(xcore.xreg_din2.master)=0 v(xcore.xreg_din2.master_b)={vdd} v(xcore.xreg_din2.slave)={vdd} v(xcore.xreg_din2.slave_b)=0
+.ic v(xcore.xreg_din3.master)=0 v(xcore.xreg_din3.master_b)={vdd} v(xcore.xreg_din3.slave)={vdd} v(xcore.xreg_din3.slave_b)=0
+.ic v(xcore.xreg_sleep.master)=0 v(xcore.xreg_sleep.master_b)={vdd} v(xcore.xreg_sleep.slave)={vdd} v(xcore.xreg_sleep.slave_b)=0
+.ic v(xcore.xreg_cal.master)={vdd} v(xcore.xreg_cal.master_b)=0 v(xcore.xreg_cal.slave)=0 v(xcore.xreg_cal.slave_b)={vdd}
+.ic v(xcore.xout0.state)=0 v(xcore.xout0.state_b)={vdd}
+.ic v(xcore.xout1.state)=0 v(xcore.xout1.state_b)={vdd}
+.ic v(xcore.xout2.state)=0 v(xcore.xout2.state_b)={vdd}
+.ic v(xcore.xout3.state)=0 v(xcore.xout3.state_b)={vdd}
 .ends ophel_macro
