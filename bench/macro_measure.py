@@ -91,6 +91,26 @@ def read_word(time, douts, at, vdd):
     return word
 
 
+def read_results(time, clock, douts, reads, period, vdd):
+    """Bits right and access times of reads, each an (edge time, expected word) pair.
+
+    DOUT just before the edge decides which bits change; each of those gives (edge, bit, new bit,
+    access time). A word is read 50 ps before the next edge.
+    """
+    right = total = 0
+    accesses = []
+    for edge, expect in reads:
+        before = read_word(time, douts, edge, vdd)
+        after = read_word(time, douts, edge + period - 0.05e-9, vdd)
+        for bit, dout in enumerate(douts):
+            wanted = expect >> bit & 1
+            total += 1
+            right += (after >> bit & 1) == wanted
+            if (before >> bit & 1) != wanted:
+                accesses.append((edge, bit, wanted, access_time(time, clock, dout, edge, period, wanted, vdd)))
+    return right, total, accesses
+
+
 def mean_power(time, currents_and_volts, start, stop):
     """Average power delivered by sources over a window; ngspice gives a delivering source negative current."""
     if not time[0] <= start < stop <= time[-1]:

@@ -25,21 +25,11 @@ def figures(folder, vdd, vref):
         raise measure.MeasureError("the sequence reads nothing")
 
     # ACCESS TIME AND BITS READ
-    right = total = 0
-    access = []
-    for index in reads:
-        before = measure.read_word(time, douts, edge(index), vdd)
-        after = measure.read_word(time, douts, edge(index + 1) - 0.05e-9, vdd)
-        expect = cycles[index].expect
-        for bit in range(sequence.WORD_BITS):
-            wanted = expect >> bit & 1
-            total += 1
-            right += (after >> bit & 1) == wanted
-            if (before >> bit & 1) != wanted:
-                access.append(measure.access_time(time, clock, douts[bit], edge(index), period, wanted, vdd))
+    expected = [(edge(index), cycles[index].expect) for index in reads]
+    right, total, access = measure.read_results(time, clock, douts, expected, period, vdd)
     if not access:
         raise measure.MeasureError("no read changed DOUT, so access time was not measured")
-    result["access_ns"] = max(access) * 1e9
+    result["access_ns"] = max(delay for *_, delay in access) * 1e9
 
     # SPLIT AT SENSE ENABLE
     sense_enable = measure.column(table, "sae")
