@@ -101,6 +101,22 @@ def macro_checkerboard(part):
     return cycles
 
 
+# MODEL
+# A short run from initial states, as if word 0 had just been read: words 2 and 4 of macro_read
+# are read, so DOUT rises to 0x5 and then every bit moves, and SLEEP is then registered and the
+# clock stopped for standby as in macro_read.
+MODEL_WORDS = {address: READ_WORDS[address] for address in (2, 4)}
+MODEL_PREVIOUS = read(0, READ_WORDS[0])
+
+
+def model_read():
+    cycles = [read(address, value) for address, value in MODEL_WORDS.items()]
+    cycles[-1].tags.add("power")
+    cycles.append(Cycle(sleep=1))
+    cycles += [Cycle(sleep=1, clock=False, tags={"standby"}) for _ in range(STANDBY_CYCLES)]
+    return cycles
+
+
 SEQUENCES = {"macro_read": macro_read}
 
 
@@ -139,7 +155,7 @@ def tagged(cycles, tag):
     return [index for index, cycle in enumerate(cycles) if tag in cycle.tags]
 
 
-def stimulus(cycles, supply="vbench"):
+def stimulus(cycles, supply="vbench", stop=None):
     """SPICE sources for every pin, each buffered by a kit cell from the bench supply."""
     lines = []
     power = tagged(cycles, "power")
@@ -151,7 +167,8 @@ def stimulus(cycles, supply="vbench"):
         buffer = "sg13g2_buf_4" if name == "CLK" else "sg13g2_buf_1"
         lines.append(f"xdrive_{name.lower()} {name.lower()} src_{name.lower()} {supply} 0 {buffer}")
     # the largest step is given, since ngspice would otherwise cap it at the print step
-    lines.append(f".tran 10p {stop_time(cycles) * 1e9:.4f}n 0 200p")
+    stop = stop_time(cycles) if stop is None else stop
+    lines.append(f".tran 10p {stop * 1e9:.4f}n 0 200p")
     return "\n".join(lines) + "\n"
 
 

@@ -250,17 +250,19 @@ def resolve_times(table, pulse, expected, vdd):
 
 
 # RUNS
-def run(deck, stimuli, folder, name, header, netlist, table):
+def run(deck, stimuli, folder, name, header, netlist, table, includes=None):
     """Run a deck of bench/ in folder with its stimuli; a simulation that stops or reports an error raises.
 
-    The deck and its includes are copied beside the stimuli so that its relative includes resolve,
-    and the run's deck, stimuli and table are kept under the run's name.
+    The deck and its includes (files of bench/ by name, or paths) are copied beside the stimuli so
+    that its relative includes resolve, and the run's deck, stimuli and table are kept under the
+    run's name.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "setup.spice").write_text(setup_text(header, netlist))
-    for include in INCLUDES:
-        shutil.copyfile(BENCH / include, folder / include)
+    for include in INCLUDES if includes is None else includes:
+        source = BENCH / include
+        shutil.copyfile(source, folder / source.name)
     (folder / "stimuli.spice").write_text(stimuli)
     shutil.copyfile(folder / "stimuli.spice", folder / f"{name}.stimuli")
     shutil.copyfile(BENCH / deck, folder / f"{name}.sp")
