@@ -6,8 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
+import icarus
 import macro_measure as measure
 import macro_sequence as sequence
+import model_run
+import model_table
 import sense_loop as loop
 
 BENCH = Path(__file__).resolve().parent
@@ -23,7 +26,6 @@ PERIOD = sequence.PERIOD
 EDGE = sequence.EDGE
 REGISTERS = [f"A{bit}" for bit in range(sequence.ADDRESS_BITS)] + ["CE", "WE"]
 REGISTERS += [f"DIN{bit}" for bit in range(WORD_BITS)] + ["SLEEP"]
-SPLIT_REFERENCE_MV = 100.0
 
 # FRONT RUN
 # One read of word 4 after a read of word 2, so the row changes as in the second read of the
@@ -39,6 +41,7 @@ FRONT_STOP = 2.0e-9  # after the edge; SAE rises 0.8 ns after it at tt
 # SAE_GO delay and moved by a share of its wordline-to-SAE delay, for a split either side of the
 # macro's own. The three-pulse version of this run, with one at the macro's timing, put the
 # middle point 1 ps off the fitted curve and DOUT within 2 ps of the other two (tt).
+SPLIT_REFERENCE_MV = 100.0  # the model's sense time is given at this effective split
 SENSE_COLUMN = 2
 SENSE_WORDS = {0: 0x5, 1: 0xA}  # row: word
 SENSE_PULSES = [(0, -0.35), (1, 0.45)]  # row, shift of SAE_GO over t_wl_sae
@@ -375,51 +378,6 @@ def sense_figures(steps, wordline_to_sae):
     }, residual
 
 
-# COMPOSED ACCESS
-def split_mv(parameters):
-    return parameters["i_cell_ua"] / parameters["c_line_ff"] * parameters["t_wl_sae_ps"]
-
-
-def sense_ps(parameters, split, trip_mv=0.0):
-    effective = abs(split - trip_mv)
-    if effective <= 0:
-        raise measure.MeasureError("the effective split is zero")
-    return parameters["t_sense_100mv_ps"] + parameters["t_sense_tau_ps"] * math.log(SPLIT_REFERENCE_MV / effective)
-
-
-def composed_access_ps(parameters, previous, words, trip_mv=0.0):
-    """Worst read access over the words read in turn from previous, by the model's formulas."""
-    front = parameters["t_clk_wl_ps"] + parameters["t_wl_sae_ps"] + sense_ps(parameters, split_mv(parameters), trip_mv)
-    worst = None
-    for word in words:
-        for bit in range(WORD_BITS):
-            if (word ^ previous) >> bit & 1:
-                dout = parameters["t_dout_rise_ps"] if word >> bit & 1 else parameters["t_dout_fall_ps"]
-                worst = front + dout if worst is None else max(worst, front + dout)
-        previous = word
-    if worst is None:
-        raise measure.MeasureError("no read moves DOUT")
-    return worst
-
-
-# TABLE
-TABLE_ORDER = ["vdd_v", "temp_c", "vref_v", "t_clk_wl_ps", "t_wl_sae_ps", "i_cell_ua", "c_line_ff",
-               "t_sense_100mv_ps", "t_sense_tau_ps", "t_dout_rise_ps", "t_dout_fall_ps", "read_power_uw", "standby_ua"]
-
-
-def table_text(corner, parameters):
-    lines = [f"# ophel-macro timing and power at {corner}, from the block runs of the model bench",
-             f"corner {corner}"]
-    missing = [name for name in TABLE_ORDER if name not in parameters]
-    if missing:
-        raise measure.MeasureError(f"the table lacks {', '.join(missing)}")
-    for name in TABLE_ORDER:
-        if not math.isfinite(parameters[name]):
-            raise measure.MeasureError(f"{name} is not finite")
-        lines.append(f"{name} {parameters[name]:.5g}")
-    return "\n".join(lines) + "\n"
-
-
 def main():
     env = Environment()
     seconds = {}
@@ -437,23 +395,29 @@ def main():
     read_table, cycles = timed("read", read_run, env)
     macro, macro_steps = read_figures(read_table, cycles, env.vdd, env.vref)
 
-    parameters = {"vdd_v": env.vdd, "temp_c": env.temp, "vref_v": env.vref,
+    parameters = {"corner": env.corner, "vdd_v": env.vdd, "temp_c": env.temp, "vref_v": env.vref,
                   "t_clk_wl_ps": front["t_clk_wl_ps"], "t_wl_sae_ps": front["t_wl_sae_ps"], **sense,
                   "read_power_uw": macro["read_power_uw"], "standby_ua": macro["standby_ua"]}
-    (env.folder / "model_table.txt").write_text(table_text(env.corner, parameters))
+    model_table.write(env.folder / "model_table.txt", parameters,
+                      f"timing and power at {env.corner}, from the block runs of the model bench",
+                      model_table.CORNER + model_table.TIMING)
     figures = {"access_ns": macro["access_ns"]}
-    figures.update((name, parameters[name]) for name in TABLE_ORDER)
+    figures.update((name, parameters[name]) for name in model_table.TIMING)
 
-    # PROVISIONAL COMPOSITION
-    # The table's formulas evaluated here, with no trip point, until the model itself runs in Icarus.
-    words = [cycle.expect for cycle in cycles if cycle.expect is not None]
-    composed = composed_access_ps(parameters, sequence.MODEL_PREVIOUS.expect, words) * 1e-3
-    figures["composed_access_ns"] = composed
-    figures["composed_error_pct"] = 100 * abs(composed - macro["access_ns"]) / macro["access_ns"]
+    # MODEL
+    # The model reads 0x5 and then 0xA as the core did, once with this run's timing and the
+    # committed trim part, and once with the committed table of the corner as it stands.
+    committed = model_table.committed(env.corner)
+    fresh = env.folder / "model_fresh_table.txt"
+    model_table.write(fresh, model_table.merged(parameters, model_table.TIMING, committed),
+                      f"committed {env.corner} table with the timing part of this run")
+    figures["model_access_ns"] = model_run.model_access_ns(env.folder, "model_fresh", fresh, env.vref)
+    figures["access_error_pct"] = model_run.error_pct(figures["model_access_ns"], macro["access_ns"])
+    figures["committed_access_ns"] = model_run.model_access_ns(env.folder, "model_committed", committed, env.vref)
+    figures["committed_table_error_pct"] = model_run.error_pct(figures["committed_access_ns"], macro["access_ns"])
 
     # STEPS OF THE WHOLE-MACRO READS
     figures["sense_fit_residual_ps"] = residual
-    figures["split_mv"] = split_mv(parameters)
     for index, step in enumerate(macro_steps):
         figures[f"read{index}_clk_wl_ps"] = (step["wordline"] - step["clock"]) * 1e12
         figures[f"read{index}_wl_sae_ps"] = (step["sae"] - step["wordline"]) * 1e12
@@ -472,6 +436,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (loop.SimulationError, measure.MeasureError, OSError) as error:
+    except (loop.SimulationError, measure.MeasureError, icarus.SimulationError, model_table.TableError,
+            ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

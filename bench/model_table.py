@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -52,6 +53,9 @@ def complete(values, names=NAMES):
 def write(path, values, comment, names=NAMES):
     """A table file of the parameters in names, in that order, under comment lines."""
     complete(values, names)
+    bad = [name for name in names if name != "corner" and not math.isfinite(values[name])]
+    if bad:
+        raise TableError(f"{', '.join(bad)} not finite")
     lines = [f"# {line}" for line in comment.splitlines()]
     for name in names:
         value = values[name]

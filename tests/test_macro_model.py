@@ -91,6 +91,12 @@ class TableTest(unittest.TestCase):
         self.check_refused(good + "t_unknown_ps 1\n")
         self.check_refused(good.replace("noise_uv 500\n", ""))
 
+    def test_non_finite_value_not_written(self):
+        values = dict(model_table.read(CASES / "model_table_tt.txt"), t_sense_tau_ps=float("nan"))
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(model_table.TableError):
+                model_table.write(Path(folder) / "table.txt", values, "broken")
+
     def test_missing_file_fails(self):
         with self.assertRaises(model_table.TableError):
             model_table.read(CASES / "no_such_table.txt")

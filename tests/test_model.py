@@ -225,48 +225,6 @@ class SenseFigures(unittest.TestCase):
             model.sense_figures(steps, 220e-12)
 
 
-TABLE = {"t_clk_wl_ps": 570.0, "t_wl_sae_ps": 200.0, "i_cell_ua": 15.0, "c_line_ff": 40.0,
-         "t_sense_100mv_ps": 235.0, "t_sense_tau_ps": 11.0, "t_dout_rise_ps": 160.0, "t_dout_fall_ps": 215.0}
-
-
-class Composed(unittest.TestCase):
-    def test_split_is_current_over_capacitance_times_window(self):
-        self.assertAlmostEqual(model.split_mv(TABLE), 75.0, places=9)
-
-    def test_sense_time_at_the_reference_and_with_a_trip(self):
-        self.assertAlmostEqual(model.sense_ps(TABLE, 100.0), 235.0, places=9)
-        self.assertAlmostEqual(model.sense_ps(TABLE, 75.0, trip_mv=-25.0), 235.0, places=9)
-        self.assertAlmostEqual(model.sense_ps(TABLE, 50.0), 235.0 + 11.0 * math.log(2), places=9)
-
-    def test_worst_of_rising_and_falling_bits(self):
-        front = 570 + 200 + 235 + 11 * math.log(100 / 75)
-        self.assertAlmostEqual(model.composed_access_ps(TABLE, 0x0, [0x5, 0xA]), front + 215, places=9)
-        self.assertAlmostEqual(model.composed_access_ps(TABLE, 0x0, [0x5]), front + 160, places=9)
-        slow_rise = dict(TABLE, t_dout_rise_ps=260.0)
-        self.assertAlmostEqual(model.composed_access_ps(slow_rise, 0x0, [0x5, 0xA]), front + 260, places=9)
-
-    def test_reads_that_move_nothing_fail(self):
-        with self.assertRaises(measure.MeasureError):
-            model.composed_access_ps(TABLE, 0x5, [0x5])
-
-
-class Table(unittest.TestCase):
-    values = dict(TABLE, vdd_v=1.2, temp_c=27.0, vref_v=1.0, read_power_uw=450.0, standby_ua=0.5)
-
-    def test_lines_are_name_and_value(self):
-        lines = model.table_text("tt", self.values).splitlines()
-        self.assertTrue(lines[0].startswith("#"))
-        self.assertEqual(lines[1], "corner tt")
-        self.assertIn("c_line_ff 40", lines)
-        self.assertEqual(len(lines), 2 + len(model.TABLE_ORDER))
-
-    def test_missing_or_non_finite_value_fails(self):
-        short = {name: value for name, value in self.values.items() if name != "standby_ua"}
-        for broken in (short, dict(self.values, t_sense_tau_ps=math.nan)):
-            with self.subTest(broken=sorted(broken)), self.assertRaises(measure.MeasureError):
-                model.table_text("tt", broken)
-
-
 class FrontFigures(unittest.TestCase):
     def test_known_delays(self):
         edge = sequence.edge_time(0)
