@@ -12,7 +12,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK := ihp-sg13g2
 export PATH := $(CURDIR)/build/venv/bin:$(PATH)
 
-.PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff flow crossings clean
+.PHONY: all setup netlist cosim layout generate check-generated test unit-test short-runs checkerboard signoff flow logic tables yield plots crossings clean
 
 all: setup netlist cosim layout check-generated
 
@@ -88,6 +88,27 @@ signoff: all
 flow:
 	rm -rf build/flow
 	$(PYTHON) flow/run_flow.py build/flow
+
+# MODEL
+# RUN names the signoff run that RUNS holds, for the files written; by default the last one
+RUNS ?= build/signoff/ophel_macro
+RUN ?= the signoff run in $(RUNS)
+
+logic: setup
+	SIGNOFF_DIR=build/logic $(PYTHON) bench/logic.py
+
+# the model's parameter tables from the model and model_trim runs of a signoff run
+tables: setup
+	$(PYTHON) model/make_tables.py --run "$(RUN)" $(RUNS)
+
+# residual-offset yield of 1,000 amplifiers a corner by the model, outside CI
+yield: setup
+	$(PYTHON) model/model_yield.py --run "$(RUN)" $(RUNS)
+
+# the datasheet's plots; matplotlib is needed here only
+plots: setup
+	build/venv/bin/pip install -q matplotlib
+	$(PYTHON) doc/plots.py $(RUNS)
 
 # CROSSINGS
 # Outside CI and sign-off. JOBS simulations at a time, one ngspice thread each.

@@ -55,7 +55,7 @@ def main():
 
     # TRANSISTORS
     bench = sa_range.Bench(env, CODES)
-    trips, _, _ = sa_range.trip_points(bench)
+    trips, _ = sa_range.trip_points(bench)
     noise_uv = sa_noise.run(env.folder / "noise", env.header, env.netlist)["total_noise_uv"]
     part = table_part(env, trips, noise_uv)
     model_table.write(env.folder / "trim_table.txt", part, f"trim part at {env.corner}",

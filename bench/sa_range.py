@@ -11,7 +11,9 @@ import trip  # noqa: E402
 
 CODES = (0, 15, 16, 31)  # one amplifier at each
 WINDOW_UA = 8.0  # differential cell current, wider than the trim range at every corner
-STEPS = 10
+TOLERANCE_UA = 0.05  # bracket of a trip point, about 0.45 mV at tt
+LINEAR_LIMIT = 0.15  # V of latch imbalance up to which it scales with the input
+RUNS = 12
 GAIN_STEP_UA = 0.6  # about 6 mV at tt, either side of the trip point
 TAIL_DELAY = 100e-12
 MARGIN_AMPLIFIERS = (0, 1, 3)  # codes 0, 15 and 31
@@ -35,17 +37,21 @@ def trim_range(trip_low_code, trip_high_code):
     return min(trip_low_code, -trip_high_code)
 
 
-def bracket_trips(measured, lows, highs):
-    """Trip point of each comparator, the mean of the differentials measured at its last bracket's ends.
+def bracket_trips(measured, brackets, estimates):
+    """Trip point of each comparator as a differential, from its bracket's ends and its estimate.
 
-    measured[k] maps a search value of comparator k to the differential that it gave.
+    measured[k] maps a search value of comparator k to the differential that it gave; the
+    estimate, a search value inside the bracket, is carried over to the differentials linearly.
     """
     result = []
-    for comparator, (low, high) in enumerate(zip(lows, highs)):
+    for comparator, ((low, high), estimate) in enumerate(zip(brackets, estimates)):
+        if not low <= estimate <= high or low == high:
+            raise measure.MeasureError(f"comparator {comparator}: estimate {estimate} outside {low} to {high}")
         try:
-            result.append((measured[comparator][low] + measured[comparator][high]) / 2)
+            at_low, at_high = measured[comparator][low], measured[comparator][high]
         except KeyError:
             raise measure.MeasureError(f"comparator {comparator} has no differential at {low} or {high}") from None
+        result.append(at_low + (estimate - low) / (high - low) * (at_high - at_low))
     return result
 
 
@@ -121,28 +127,30 @@ class Bench:
                         self.env.netlist, "range.txt")
 
     def decide(self, currents):
+        """Decision and latch imbalance trace of every amplifier for one pulse of differential currents."""
         pulse = loop.Pulse(currents)
         table = self.simulate([pulse])
         found = loop.decisions(table, pulse.window, self.env.vdd)
+        traces = loop.latch_traces(table, pulse.window, self.env.vdd)
         for amplifier, (current, differential) in enumerate(zip(currents, loop.differentials(table, pulse.window, self.env.vdd))):
             self.measured[amplifier][current] = differential
         start, _ = loop.sense_window(table, pulse.window, self.env.vdd)
         self.vbn = vbn_before(table, start)
-        return found
+        return list(zip(found, traces))
 
 
 def trip_points(bench):
-    """Trip point of each amplifier at its code, as (trip points, lows, highs) of the cell-current bisection."""
+    """Trip point of each amplifier at its code, and the cell current there in uA."""
     # a higher differential current lowers INN and moves the decision toward OUT = 1
-    lows, highs = trip.bracket(bench.decide, len(bench.codes), -WINDOW_UA, WINDOW_UA, STEPS, rising=True)
-    return bracket_trips(bench.measured, lows, highs), lows, highs
+    brackets, estimates = trip.interpolated(bench.decide, len(bench.codes), -WINDOW_UA, WINDOW_UA, TOLERANCE_UA,
+                                            LINEAR_LIMIT, RUNS)
+    return bracket_trips(bench.measured, brackets, estimates), estimates
 
 
 def main():
     env = Environment()
     bench = Bench(env)
-    trips, lows, highs = trip_points(bench)
-    centres = [(low + high) / 2 for low, high in zip(lows, highs)]
+    trips, centres = trip_points(bench)
     at_trip = loop.Pulse(centres)
     plus = loop.Pulse([centre + GAIN_STEP_UA for centre in centres])
     minus = loop.Pulse([centre - GAIN_STEP_UA for centre in centres])

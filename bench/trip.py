@@ -205,3 +205,67 @@ class Search:
         span = min(pitch * (self.count - 1), inner_high - inner_low)
         start = min(max(centre - span / 2, inner_low), inner_high - span)
         return [start + span * index / (self.count - 1) for index in range(self.count)]
+
+
+# BISECTION TURNING TO INTERPOLATION
+def interpolated(decide, count, low, high, tolerance, limit, runs):
+    """Trip points of count comparators at once whose decision rises with the value.
+
+    decide(values) runs one simulation with values[k] at comparator k and returns a list of
+    (decision, latch imbalance trace) a comparator. The decision is taken to be 0 at low and 1 at
+    high. Each comparator is bisected until it holds a traced point either side, and from then
+    on tried at the zero crossing of crossing() between them, kept an eighth of the bracket clear of
+    its ends; after two moves of the same end in a row it is bisected once more. A comparator is
+    done once its bracket is no wider than tolerance; while others go on it is held four
+    tolerances below its 0 end, clear of its trip point, so that it cannot hang undecided. The result is each comparator's last (low, high) bracket and
+    the crossing between them, or the middle where an end was never traced.
+    """
+    if not (math.isfinite(low) and math.isfinite(high) and low < high) or not tolerance > 0:
+        raise ValueError(f"bad search window {low} to {high} or tolerance {tolerance}")
+    zeros = [(low, None)] * count
+    ones = [(high, None)] * count
+    moved = [[] for _ in range(count)]
+
+    def width(comparator):
+        return ones[comparator][0] - zeros[comparator][0]
+
+    def estimate(comparator):
+        (a, trace_a), (b, trace_b) = zeros[comparator], ones[comparator]
+        if trace_a is None or trace_b is None:
+            return (a + b) / 2
+        return crossing(Point(a, trace_a, 0), Point(b, trace_b, 1), limit)
+
+    for _ in range(runs):
+        active = [width(comparator) > tolerance for comparator in range(count)]
+        if not any(active):
+            break
+        values = []
+        for comparator in range(count):
+            a, b = zeros[comparator][0], ones[comparator][0]
+            if not active[comparator]:
+                values.append(a - 4 * tolerance)
+                continue
+            value = estimate(comparator)
+            if moved[comparator][-2:] in (["zero", "zero"], ["one", "one"]):
+                value = (a + b) / 2
+            values.append(min(max(value, a + (b - a) / 8), b - (b - a) / 8))
+        results = list(decide(values))
+        if len(results) != count:
+            raise ValueError(f"expected {count} decisions, got {len(results)}")
+        for comparator, (decision, trace) in enumerate(results):
+            if decision not in (0, 1):
+                raise ValueError(f"decision {decision!r} is neither 0 nor 1")
+            if not active[comparator]:
+                continue
+            side = "one" if decision else "zero"
+            (ones if decision else zeros)[comparator] = (values[comparator], trace)
+            moved[comparator].append(side)
+    for comparator in range(count):
+        if width(comparator) > tolerance:
+            raise ValueError(f"comparator {comparator} was not within {tolerance} after {runs} runs")
+        if zeros[comparator][1] is None and ones[comparator][1] is None:
+            raise ValueError(f"comparator {comparator} was never simulated")
+        if zeros[comparator][0] == low or ones[comparator][0] == high:
+            raise ValueError(f"comparator {comparator} never left the end of {low} to {high}")
+    brackets = [(zeros[comparator][0], ones[comparator][0]) for comparator in range(count)]
+    return brackets, [estimate(comparator) for comparator in range(count)]

@@ -7,7 +7,10 @@ second reading of the plan added five more cases (R1 to R5). The first cut of th
 then read at its netlists and at the waveforms of its CI run, and the revised sense-amplifier plan
 was reviewed once more by a reviewer who had only the requirements and the plan (cases 13 to 22).
 The segmented trim DAC that replaced the plan's two 5-bit trees was reviewed the same way, with
-the requirements, the plan and the changed schematic (cases 23 and 24).
+the requirements, the plan and the changed schematic (cases 23 and 24). The plan for the model,
+the calibrator's bench and flow and the last two faults was reviewed before they were built, by a
+reviewer who had the requirements, the plan and the built design (cases M1 to M5), and the
+review of the landing added M6.
 The table keeps each case, its severity, what the design does about it and the test or run that
 covers it.
 
@@ -101,8 +104,8 @@ covers it.
        model's block runs.
      - serious
      - Both circuit faults aim at sa_range; no fault reruns sa_trim or a macro bench.
-     - fault_trim_reversed reruns sa_range only; fault_aux_tail_ratio comes with the model
-       (listed in signoff/pending)
+     - fault_trim_reversed and fault_aux_tail_ratio rerun sa_range, and fault_aux_tail_ratio
+       also model_trim, a bench with no macro read; ``.ci/run`` prints the wall time
    * - 13
      - The first-cut preamplifier drops 0.13 V on 13 kohm loads, with a gain of about 0.7 when the
        latch decides, so the latch's offset reaches the input undivided: untrimmed sigma 28.7 to
@@ -152,13 +155,17 @@ covers it.
      - SLEEP high at reset release left the tails and ladders off during the search.
      - serious
      - Already in the first cut (case R1).
-     - macro_read releases reset with SLEEP high
+     - macro_read releases reset with SLEEP high; the logic bench (``bench/logic_tb.sv``)
+       repeats it around the model
    * - 19
      - fault_aux_tail_ratio moved no figure of the model, and halving the tail gives A times
        about 0.7.
      - serious
-     - The model bench prints ``model.trim_range_mv`` from trip points at codes 0 and 31.
-     - not built yet: comes with the model (listed in signoff/pending)
+     - model_trim prints the model's trim range from the drawn amplifier's trip points at
+       codes 0, 16 and 31, and the residual of the model's own calibration (case M3). The
+       halved tail gives A times about 0.72 (trim range 35.4 to 25.4 mV at ff_hot).
+     - fault_aux_tail_ratio as two entries, on trim_range (sa_range) and on the
+       model_trim_residual project row
    * - 20
      - An integrating stage has no DC transfer, so a trim step from DC measures nothing.
      - minor
@@ -198,6 +205,57 @@ covers it.
      - The schematic, the README and Design failures describe the segmented DAC and its measured
        transfer. The plan's trim_dac row is not changed here.
      - sa_range (trim_range and trim_step at five corners); sa_trim (residual_offset)
+   * - M1
+     - Nothing stopped the calibrator's clock after READY. Its 31 flip-flops draw about 150 to
+       220 uW at 200 MHz with their clock pins, against the 59 uW that macro_read's 441 uW leaves
+       under the read-power row.
+     - serious
+     - A latch-and-AND clock gate in ``rtl/trim_calibrator.sv`` closes once READY is high and
+       opens when RST_N falls. The flow builds its clock tree below the gate, and the decisions
+       enter through an AND with CAL that synthesis keeps. The routed calibrator draws 15.7 uW
+       after READY at tt, against 5 uW budgeted (Design failures, Model, logic and flow).
+     - calibrator_read_power and the goal on the sum; the logic bench counts calibrator clock
+       edges after READY
+   * - M2
+     - A whole-macro read in the model bench and a fault that reran it would take CI past 60
+       minutes.
+     - serious
+     - The model's transistor read is three cycles of the core from .ic states at forced codes,
+       107 to 137 s of CPU a corner with the block runs; fault_aux_tail_ratio reruns sa_range
+       and model_trim only; the flow runs once.
+     - the README's cost table and the wall time that ``.ci/run`` prints
+   * - M3
+     - A schematic-only patch of the auxiliary tail leaves the drawn device, which every bench
+       simulates, and a model range taken straight from trip points never runs the model.
+     - serious
+     - ``tests/faults/fault_aux_tail_ratio.patch`` changes ``layout/sense_amp.py`` and
+       ``xschem/sense_amp.sch`` together, built by ``make layout netlist``. model_trim runs the
+       model's own calibration; its outer amplifiers carry own offsets of -30 and +30 mV, since
+       with offsets that included the systematic part the fault went uncaught (Design failures,
+       Model, logic and flow).
+     - fault_aux_tail_ratio_range (trim_range) and fault_aux_tail_ratio_model
+       (model_trim_residual)
+   * - M4
+     - A model without samples gives four equal amplifiers, so a slip between amplifiers in the
+       calibrator's indexing passes.
+     - moderate
+     - Each amplifier's own offset is an instance parameter of ``model/ophel_macro.sv``. The logic
+       bench gives four unequal offsets of both signs, the outer two beyond the trim range, and
+       checks each code against the one its own amplifier needs.
+     - logic_bench; fault_logic (the decision of amplifier 3 - k steering amplifier k)
+   * - M5
+     - The model bench judged only the table it had just made, so a stale committed table could
+       stand while every row passed.
+     - moderate
+     - The model bench also runs the model with the committed table of its corner.
+     - model_committed_table project row (15 %)
+   * - M6
+     - No bench estimated noise, and the calibration's decisions were noiseless.
+     - moderate
+     - sa_noise estimates the input-referred noise from .noise over the integration window,
+       with the kT/C of the drains and data lines: 0.79 to 1.19 mV. The model adds a seeded
+       Gaussian of that sigma to every decision.
+     - sa_noise at five corners (sense_noise, printed); model_trim and ``make yield``
    * - R1
      - Reset released with SLEEP high: the ladders and bias are off, DOUT holds its old value and
        the search stores codes 0 or 31, yet READY rises.
@@ -230,5 +288,8 @@ covers it.
      - The calibrator stays clocked during reads but d_cosim draws no current, so read power leaves
        it out (about 80 uW estimated).
      - serious
-     - Add the routed calibrator's power from the flow's typical-corner report to read power.
-     - not built yet: needs the OpenROAD flow (listed in signoff/pending)
+     - The flow reports the routed calibrator's power at tt after READY, with the logic bench's
+       activity, under the calibrator_read_power project row, and a project goal holds it plus
+       macro_read's read power under 500 uW.
+     - ``flow/run_flow.py`` (flow bench); calibrator_read_power and the goal
+       read_power_with_calibrator_uw in ``signoff/ophel_macro.toml``

@@ -379,6 +379,62 @@ Tools and flow
   themselves.
 
 
+Model, logic and flow
+---------------------
+
+- **Icarus and SystemVerilog parameters.** Icarus 13 refused to pass a ``parameter string`` from a
+  testbench to the model ("Unable to bind variable"), has no unpacked array parameters, no
+  associative arrays indexed by string, and compared ``string`` variables in a ``case`` as
+  zero-width vectors. The model's TABLE parameter is untyped, its names sit in a string array
+  filled at time zero, and names are matched with ``==``. In the gate-level run of the flow,
+  ``$isunknown`` of a concatenation of three netlist ports returned 1 with every bit known, so
+  each port is tested on its own.
+- **Clock tree ahead of the clock gate.** With the clock gate in the RTL, the stock clock-tree
+  builder buffered CLK ahead of the latch and the AND gate and padded the latch's branch with
+  delay buffers, and those eight buffers kept toggling after READY: 68 uW of the calibrator's
+  112.7 uW at tt. The tree is now built on gated_clk only (``-clk_nets gated_clk``).
+- **Decisions toggling the search logic after READY.** In continuous reads DOUT toggles, and the
+  flow's input buffers and about six gates on each decision followed it: 44.9 uW with the tree
+  mended, 8.7 uW with DOUT held. The calibrator now takes the decisions through an AND with CAL
+  that synthesis keeps (``(* keep *)``), and the flow buffers outputs only, so the decisions
+  reach four gates. The routed calibrator then draws 15.7 uW after READY (``make flow``), against
+  the plan's 5 uW for leakage and the gate. The clock gate's latch makes 8.7 uW of it, of which
+  OpenSTA adds 5.66 uW by summing the Liberty's unconditional internal-power group on top of the
+  conditional one (seen in its power debug output), and the four input gates most of the rest.
+- **fault_aux_tail_ratio not caught by the model's residual.** With the untrimmed offsets of the
+  model calibration at -30, -8, +5 and +30 mV with the systematic part included, the planted
+  fault left residuals of 0.95 and 1.55 mV at ff_hot, where the fault takes the trim range to
+  25.43 mV. The systematic offset (-3.6 mV there) lies inside those offsets, and the reach from
+  it is 29.05 mV up and 28.45 mV down. The trim range row measures from zero input on an
+  amplifier without mismatch, so what it must cover is an amplifier's own offset. model_trim now
+  gives its four amplifiers own offsets of -30, -8, +5 and +30 mV on top of the systematic one,
+  and the fault leaves 4.57 mV at ff_hot (``signoff sim`` on a patched copy).
+- **Decision noise larger than the review's estimate.** sa_noise gives 0.79 (ss_cold) to
+  1.19 mV (ff_hot) of input-referred noise for a decision, an estimate from .noise. The
+  review's 0.4 mV took 15 fF on each drain, where the drains carry about 31.5 fF, and it left out
+  the trim DAC. At tt the PMOS switches of the DAC's trees make 57 % of the preamplifier's noise
+  power at 100 MHz, the main pair 28 % and the auxiliary pair 14 %. With that noise on every
+  decision of its calibration, the model leaves up to 2.68 mV (ff_hot) on the four amplifiers of
+  model_trim, against 1.3 to 1.4 mV for half a step. The noiseless transistor calibration of
+  sa_trim does not see it. Capacitance on TRIMP and TRIMN or wider tree switches would lower
+  it; not tried yet.
+- **Operating point of the model bench's read.** The three-cycle read of the core spent 37 s of
+  its 82 s in the operating point. ``.nodeset`` was faster, but gmin stepping drops nodesets and
+  left every bitcell at its metastable point. The deck keeps ``.ic`` and sets
+  ``.option noopiter``, and the operating point takes about 25 s.
+- **First read late from registers at 0.** Started with every register at 0, the first read's
+  wordline came 26 ps late, because the CE register rising gated WLEN. The read now starts as if
+  word 0 had just been read, with CE registered high.
+- **Standby not settled.** The ladders charge for over 10 ns once their foot opens, so a settled
+  current was never reached (0.076 uA 25 ns after SLEEP at tt, still falling). The model bench
+  takes macro_read's window, and the standby figures of both benches still hold part of that
+  charge.
+- **sa_noise deck.** The transient's ``save`` list carried over to ``.noise``, which then saved
+  nothing, until ``delete all``; holding the replica node at its mid-window value fired the latch
+  in the operating point, so it is held at VDD; the inductor that holds VBN shorted it to a source
+  not set yet, until a series resistor switched by ``alter`` was added; numpy 2 has no
+  ``np.trapz``.
+
 Layout
 ------
 

@@ -47,15 +47,19 @@ class TrimRangeTest(unittest.TestCase):
 
 
 class BracketTripsTest(unittest.TestCase):
-    def test_mean_of_bracket_ends(self):
+    def test_estimate_carried_to_the_differentials(self):
         measured = [{1.0: 0.010, 1.5: 0.014, 2.0: 0.019}, {-3.0: -0.030, -2.5: -0.024}]
-        trips = sa_range.bracket_trips(measured, [1.0, -3.0], [1.5, -2.5])
+        trips = sa_range.bracket_trips(measured, [(1.0, 1.5), (-3.0, -2.5)], [1.25, -2.625])
         self.assertAlmostEqual(trips[0], 0.012)
-        self.assertAlmostEqual(trips[1], -0.027)
+        self.assertAlmostEqual(trips[1], -0.0255)
 
     def test_unmeasured_end_fails(self):
         with self.assertRaises(measure.MeasureError):
-            sa_range.bracket_trips([{1.0: 0.01}], [1.0], [1.5])
+            sa_range.bracket_trips([{1.0: 0.01}], [(1.0, 1.5)], [1.2])
+
+    def test_estimate_outside_the_bracket_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            sa_range.bracket_trips([{1.0: 0.01, 1.5: 0.014}], [(1.0, 1.5)], [1.6])
 
 
 class PreampTest(unittest.TestCase):

@@ -1,3 +1,4 @@
+import math
 import sys
 import unittest
 from pathlib import Path
@@ -256,6 +257,60 @@ class SearchTest(unittest.TestCase):
             trip.Point(1e-3, np.zeros(10), 0.5)
         with self.assertRaises(ValueError):
             trip.Point(1e-3, np.zeros(1), 1)
+
+
+def traced(trips, gain=0.05, samples=40):
+    """decide() of comparators whose latch imbalance grows as gain * (value - trip) * e^(t / 10 samples)."""
+    runs = []
+
+    def decide(values):
+        runs.append(list(values))
+        result = []
+        for value, trip_point in zip(values, trips):
+            trace = [math.tanh(gain * (value - trip_point) * math.exp(index / 10)) for index in range(samples)]
+            result.append((int(trace[-1] > 0), trace))
+        return result
+    return decide, runs
+
+
+class InterpolatedTest(unittest.TestCase):
+    def test_known_trips_in_few_runs(self):
+        trips = [-3.21, 0.37, 5.9, -7.05]
+        decide, runs = traced(trips)
+        brackets, estimates = trip.interpolated(decide, 4, -8.0, 8.0, 0.05, 0.15, 12)
+        for (low, high), estimate, trip_point in zip(brackets, estimates, trips):
+            self.assertLessEqual(high - low, 0.05)
+            self.assertTrue(low <= trip_point <= high)
+            self.assertAlmostEqual(estimate, trip_point, delta=0.005)
+        self.assertLessEqual(len(runs), 7)
+
+    def test_done_comparator_held_below_its_bracket(self):
+        # a gentle second comparator needs more runs, and the first waits clear of its trip point
+        decide, runs = traced([1.0, 6.5])
+        slow, _ = traced([1.0, 6.5], gain=0.0005)
+
+        def mixed(values):
+            return [decide(values)[0], slow(values)[1]]
+        brackets, _ = trip.interpolated(mixed, 2, -8.0, 8.0, 0.05, 0.15, 12)
+        held = [values[0] for values in runs if abs(values[0] - (brackets[0][0] - 0.2)) < 1e-12]
+        self.assertGreater(len(held), 0)
+        self.assertTrue(all(abs(values[0] - brackets[0][0] - 0.025) > 0.2 - 1e-9 for values in runs[-len(held):]))
+
+    def test_trip_outside_the_window_fails(self):
+        decide, _ = traced([9.0])
+        with self.assertRaises(ValueError):
+            trip.interpolated(decide, 1, -8.0, 8.0, 0.05, 0.15, 12)
+
+    def test_too_few_runs_fail(self):
+        decide, _ = traced([0.3])
+        with self.assertRaises(ValueError):
+            trip.interpolated(decide, 1, -8.0, 8.0, 0.05, 0.15, 2)
+
+    def test_garbled_decision_fails(self):
+        with self.assertRaises(ValueError):
+            trip.interpolated(lambda values: [(2, [0.0, 0.1])], 1, -8.0, 8.0, 0.05, 0.15, 12)
+        with self.assertRaises(ValueError):
+            trip.interpolated(lambda values: [], 1, -8.0, 8.0, 0.05, 0.15, 12)
 
 
 if __name__ == "__main__":
