@@ -50,10 +50,13 @@ $(COSIM): $(RTL)
 # LAYOUT
 layout: build/gds/sense_amp.gds
 
-# the venv's python has no klayout module, so the kit's python runs the script
+# The venv's python has no klayout module, so the kit's python runs the script. The kit's PCell
+# library writes and deletes fixed file names in the temporary folder, so two builds side by side
+# (the planted faults' copies) each get a folder of their own.
 build/gds/sense_amp.gds: layout/sense_amp.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py $@
+	@rm -rf build/gds/tmp && mkdir -p build/gds/tmp
+	TMPDIR=$(CURDIR)/build/gds/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/sense_amp.py $@
 
 # GENERATED FILES
 generate:

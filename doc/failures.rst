@@ -429,6 +429,20 @@ Model, logic and flow
   current was never reached (0.076 uA 25 ns after SLEEP at tt, still falling). The model bench
   takes macro_read's window, and the standby figures of both benches still hold part of that
   charge.
+- **Planted faults built side by side.** In the CI run of commit ae54753 the two entries of
+  fault_aux_tail_ratio built their copies' layouts at the same moment, and one build stopped in
+  the kit's PCell library with "No such file or directory: '/tmp/via_stack_code_pre.py'": the
+  library writes and deletes that file under a fixed name in the temporary folder. The layout
+  rule now runs the script with TMPDIR in build/gds/tmp, so each copy has its own, and three
+  pairs of builds side by side in two copies ran through.
+- **sa_range's trip points in fewer runs.** With four planted faults, three of which rerun sa_range
+  or model_trim at five corners on two cores each after every other check, the bisection of ten
+  single-pulse runs a corner set the end of CI. The search now bisects until an amplifier has a
+  traced pulse either side of its trip point and then tries the zero crossing of the latch
+  imbalance between them, down to a bracket of 0.05 uA (about 0.45 mV): seven or eight runs in
+  place of ten at every corner, and 48 s of CPU a corner in place of about 65 s. Trim ranges moved
+  by under 0.06 mV and trim steps by up to 0.09 mV (fs_hot 2.88 to 2.97 mV), within the two
+  searches' resolution.
 - **sa_noise deck.** The transient's ``save`` list carried over to ``.noise``, which then saved
   nothing, until ``delete all``; holding the replica node at its mid-window value fired the latch
   in the operating point, so it is held at VDD; the inductor that holds VBN shorted it to a source

@@ -14,7 +14,8 @@ PARTS = {"model": ("model_table.txt", model_table.TIMING), "model_trim": ("trim_
 def find_part(roots, bench, corner):
     """The one part file that a bench wrote at a corner under any of the run folders."""
     name = PARTS[bench][0]
-    found = [path for root in roots for path in Path(root).glob(f"**/spec/{bench}/{corner}/{name}")]
+    # the planted faults' runs lie deeper in the same folder, and are not the design's
+    found = [path for root in roots if (path := Path(root) / "spec" / bench / corner / name).is_file()]
     if len(found) != 1:
         raise model_table.TableError(f"{len(found)} files {bench}/{corner}/{name} under {', '.join(map(str, roots))}")
     return found[0]
