@@ -86,19 +86,31 @@ def residual_plot(run, out):
     figure.savefig(out, dpi=100)
 
 
+def range_trips(run, corner):
+    """(code, trip point in mV) that sa_range measured at a corner."""
+    path = Path(run) / "spec" / "sa_range" / corner / "sa_range_detail.txt"
+    try:
+        lines = path.read_text().splitlines()
+        return [(int(fields[0]), float(fields[1])) for fields in (line.split() for line in lines[1:]) if fields]
+    except (OSError, ValueError, IndexError):
+        raise RunError(f"cannot read {path}") from None
+
+
 def transfer_plot(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for index, corner in enumerate(CORNERS):
         table = model_table.read(model_table.committed(corner))
         codes = [0, 16, 31]
         trips = [table["trip_code0_mv"], table["trip_code16_mv"], table["trip_code31_mv"]]
-        axes.plot(codes, trips, color=f"C{index}", linewidth=1, label=f"{corner}, model")
-        measured = run_figure(run, "model_trim", corner, "line_error_code8_mv")
-        axes.plot([8], [(trips[0] + trips[1]) / 2 + measured], "o", color=f"C{index}", markersize=3)
+        axes.plot(codes, trips, color=f"C{index}", linewidth=1, label=corner)
+        measured = [(8, (trips[0] + trips[1]) / 2 + run_figure(run, "model_trim", corner, "line_error_code8_mv"))]
+        measured += range_trips(run, corner)
+        axes.plot([code for code, _ in measured], [trip for _, trip in measured], "o", color=f"C{index}", markersize=3)
     axes.axhline(30, color="black", linestyle="--", linewidth=1)
     axes.axhline(-30, color="black", linestyle="--", linewidth=1)
     axes.set_xlabel("trim code")
     axes.set_ylabel("trip point, INP - INN (mV)")
+    axes.set_title("lines: model tables; dots: extracted amplifier (sa_range, model_trim)", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out, dpi=100)

@@ -77,7 +77,7 @@ def corner_yield(run, corner, folder):
 
 def report(rows, run, out):
     lines = ["Yield by the model", "==================", "",
-             f"We calibrated {4 * MACROS} amplifiers a corner with the macro model and its committed parameter",
+             f"We calibrated {4 * MACROS:,} amplifiers a corner with the macro model and its committed parameter",
              "tables (``make yield``). The untrimmed offsets are drawn from a normal distribution with the",
              f"mean and sigma of the sa_trim amplifiers of {run}, and every decision of the",
              "calibration carries the table's Gaussian input noise. The trim range in sigmas is the trim",

@@ -9,7 +9,7 @@ module ophel_macro #(
   parameter real   OFFSET3_MV   = 0.0,
   parameter bit    NOISY        = 1'b1,  // Gaussian input noise on every decision
   parameter int    NOISE_SEED   = 1,
-  parameter int    WAKE_EDGES   = 4   // edges with the bias on before an access may start
+  parameter int    WAKE_CYCLES  = 4   // whole cycles with the bias on before an access
 ) (
   input  wire        CLK,
   input  wire        RST_N,
@@ -231,8 +231,8 @@ module ophel_macro #(
 
     if (calibrating === 1'b1) begin
       for (int amplifier = 0; amplifier < AMPLIFIERS; amplifier++) sense(amplifier, 0.0, 1'b1);
-    end else if ((reading !== 1'b0 || writing !== 1'b0) && bias_edges < WAKE_EDGES) begin
-      $error("access %0d edges after the bias came on, %0d needed", bias_edges, WAKE_EDGES);
+    end else if ((reading !== 1'b0 || writing !== 1'b0) && bias_edges <= WAKE_CYCLES) begin
+      $error("access in cycle %0d of the bias, after %0d whole cycles at the least", bias_edges, WAKE_CYCLES);
       DOUT <= 'x;
     end else if (writing === 1'b1) begin
       memory[A] = DIN;

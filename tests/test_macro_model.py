@@ -161,6 +161,19 @@ class ModelEquationsTest(unittest.TestCase):
         self.assertIn("amplifier 0 untrimmed 41.500 mV code 31 residual 4.000 mV", text)
         self.assertAlmostEqual(icarus.figure(text, "residual_mv"), 4.0, places=3)
 
+    def wake_read(self, edge):
+        with tempfile.TemporaryDirectory() as folder:
+            return icarus.simulate(folder, "wake", "model_wake_tb", [CASES / "model_wake_tb.sv", *icarus.MODEL],
+                                   {"TABLE": str(CASES / "model_table_tt.txt"), "READ_EDGE": edge})
+
+    def test_read_after_four_whole_cycles_of_bias(self):
+        # SLEEP falls after an edge, so the fifth edge after it ends four whole cycles of bias
+        self.assertIn("dout = 1001", self.wake_read(5))
+
+    def test_read_one_cycle_early_is_refused(self):
+        with self.assertRaises(icarus.SimulationError):
+            self.wake_read(4)
+
     def test_vref_out_of_range_stops(self):
         with self.assertRaises(icarus.SimulationError):
             self.trim_run(0.95)
