@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 
@@ -178,3 +180,11 @@ def load_storage(path):
 
 def midrail_nodes(values, vdd):
     return sorted(name for name, volts in values.items() if 0.1 * vdd < volts < 0.9 * vdd)
+
+
+def print_figures(figures, digits=4):
+    """Print each figure as 'name = value'; a figure that is not finite raises instead."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.{digits}g}")

@@ -48,12 +48,7 @@ def figures(folder, vdd, vref):
     result["sae_kickback_pct"] = 100.0 * max(kicks)
 
     # POWER AND STANDBY
-    supplies = [(measure.column(table, "i_vdd"), vdd), (measure.column(table, "i_vref"), vref)]
-    power = sequence.tagged(cycles, "power")
-    result["read_power_uw"] = measure.mean_power(time, supplies, edge(power[0]), edge(power[-1] + 1)) * 1e6
-    standby = sequence.tagged(cycles, "standby")
-    currents = [current for current, _ in supplies]
-    result["standby_ua"] = measure.mean_current(time, currents, edge(standby[0]), edge(standby[-1] + 1)) * 1e6
+    result["read_power_uw"], result["standby_ua"] = sequence.power_and_standby(table, cycles, vdd, vref)
 
     # GATES ON THE BIT COUNT
     storage = measure.load_storage(os.path.join(folder, "storage.txt"))

@@ -155,6 +155,21 @@ def tagged(cycles, tag):
     return [index for index, cycle in enumerate(cycles) if tag in cycle.tags]
 
 
+def power_and_standby(table, cycles, vdd, vref):
+    """VDD and VREF power in uW over the cycles tagged power, and their current in uA over those tagged standby."""
+    import macro_measure as measure
+
+    time = measure.column(table, "time")
+    supplies = [(measure.column(table, "i_vdd"), vdd), (measure.column(table, "i_vref"), vref)]
+    power, standby = tagged(cycles, "power"), tagged(cycles, "standby")
+    if not power or not standby:
+        raise measure.MeasureError("the sequence has no power or no standby cycles")
+    read_power = measure.mean_power(time, supplies, edge_time(power[0]), edge_time(power[-1] + 1)) * 1e6
+    currents = [current for current, _ in supplies]
+    standby_current = measure.mean_current(time, currents, edge_time(standby[0]), edge_time(standby[-1] + 1)) * 1e6
+    return read_power, standby_current
+
+
 def stimulus(cycles, supply="vbench", stop=None):
     """SPICE sources for every pin, each buffered by a kit cell from the bench supply."""
     lines = []

@@ -1,5 +1,3 @@
-import math
-import os
 import resource
 import sys
 from pathlib import Path
@@ -35,34 +33,19 @@ FRONT_READ = sequence.read(4, sequence.READ_WORDS[4])
 FRONT_ROW = FRONT_READ.address >> 2  # row 1, whose cells the deck holds
 FRONT_STOP = 2.0e-9  # after the edge; SAE rises 0.8 ns after it at tt
 
+SPLIT_REFERENCE_MV = 100.0  # the model's sense time is given at this effective split
+
 # SENSE RUN
 # Rows 0 and 1 hold 0x5 and 0xA at column 2 and are read in turn from DOUT at 0xA, so every bit
 # of DOUT moves in both pulses. SAE_GO comes from the bench, placed from the front run's CLK to
 # SAE_GO delay and moved by a share of its wordline-to-SAE delay, for a split either side of the
 # macro's own. The three-pulse version of this run, with one at the macro's timing, put the
 # middle point 1 ps off the fitted curve and DOUT within 2 ps of the other two (tt).
-SPLIT_REFERENCE_MV = 100.0  # the model's sense time is given at this effective split
 SENSE_COLUMN = 2
 SENSE_WORDS = {0: 0x5, 1: 0xA}  # row: word
 SENSE_PULSES = [(0, -0.35), (1, 0.45)]  # row, shift of SAE_GO over t_wl_sae
 SENSE_FIRST_EDGE = 1.0e-9
 SAE_GO_FALL = 80e-12  # after CLK falls, as the clock generator's window gate lets it go
-
-
-class Environment:
-    def __init__(self, variables=os.environ):
-        try:
-            self.header = variables["SIGNOFF_HEADER"]
-            self.netlist = variables["SIGNOFF_NETLIST"]
-            self.folder = Path(variables["SIGNOFF_DIR"])
-            self.corner = variables["SIGNOFF_CORNER"]
-            self.vdd = float(variables["SIGNOFF_VDD"])
-            self.vref = float(variables["SIGNOFF_VREF"])
-            self.temp = float(variables["SIGNOFF_TEMP"])
-        except KeyError as error:
-            raise measure.MeasureError(f"{error.args[0]} is not set") from None
-        except ValueError as error:
-            raise measure.MeasureError(f"a corner setting is not a number: {error}") from None
 
 
 def child_seconds():
@@ -222,12 +205,7 @@ def read_figures(table, cycles, vdd, vref):
         raise measure.MeasureError(f"{len(accesses)} DOUT bits moved, not {expected_changes(cycles)}")
     figures = {"access_ns": max(delay for *_, delay in accesses) * 1e9}
 
-    supplies = [(measure.column(table, "i_vdd"), vdd), (measure.column(table, "i_vref"), vref)]
-    power = sequence.tagged(cycles, "power")
-    figures["read_power_uw"] = measure.mean_power(time, supplies, edge(power[0]), edge(power[-1] + 1)) * 1e6
-    standby = sequence.tagged(cycles, "standby")
-    currents = [current for current, _ in supplies]
-    figures["standby_ua"] = measure.mean_current(time, currents, edge(standby[0]), edge(standby[-1] + 1)) * 1e6
+    figures["read_power_uw"], figures["standby_ua"] = sequence.power_and_standby(table, cycles, vdd, vref)
 
     steps = []
     previous = sequence.MODEL_PREVIOUS.expect
@@ -379,7 +357,7 @@ def sense_figures(steps, wordline_to_sae):
 
 
 def main():
-    env = Environment()
+    env = loop.Environment()
     seconds = {}
 
     def timed(name, function, *arguments):
@@ -424,10 +402,7 @@ def main():
         figures[f"read{index}_split_mv"] = min(abs(item["split"]) for item in step["bits"]) * 1e3
         figures[f"read{index}_sense_ps"] = max(item["sense"] for item in step["bits"]) * 1e12
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.5g}")
+    measure.print_figures(figures, 5)
     for name, cost in seconds.items():
         print(f"model: the {name} run took {cost:.1f} s of CPU", file=sys.stderr)
     return 0

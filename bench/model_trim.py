@@ -1,7 +1,5 @@
-import math
 import os
 import sys
-from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -37,21 +35,8 @@ def line_error_mv(trips):
     return 1e3 * (trip_at[8] - (trip_at[0] + trip_at[16]) / 2)
 
 
-class Environment(sa_range.Environment):
-    def __init__(self, variables=os.environ):
-        super().__init__(variables)
-        try:
-            self.corner = variables["SIGNOFF_CORNER"]
-            self.temp = float(variables["SIGNOFF_TEMP"])
-            self.vref = float(variables["SIGNOFF_VREF"])
-        except KeyError as error:
-            raise measure.MeasureError(f"{error.args[0]} is not set") from None
-        except ValueError:
-            raise measure.MeasureError("SIGNOFF_TEMP or SIGNOFF_VREF is not a number") from None
-
-
 def main():
-    env = Environment()
+    env = loop.Environment()
 
     # TRANSISTORS
     bench = sa_range.Bench(env, CODES)
@@ -80,10 +65,7 @@ def main():
         "trim_range_mv": icarus.figure(text, "trim_range_mv"),
         "residual_mv": icarus.figure(text, "residual_mv"),
     }
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -1,7 +1,5 @@
-import math
 import os
 import sys
-from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
@@ -17,19 +15,6 @@ RUNS = 12
 GAIN_STEP_UA = 0.6  # about 6 mV at tt, either side of the trip point
 TAIL_DELAY = 100e-12
 MARGIN_AMPLIFIERS = (0, 1, 3)  # codes 0, 15 and 31
-
-
-class Environment:
-    def __init__(self, variables=os.environ):
-        try:
-            self.header = variables["SIGNOFF_HEADER"]
-            self.netlist = variables["SIGNOFF_NETLIST"]
-            self.folder = Path(variables["SIGNOFF_DIR"])
-            self.vdd = float(variables["SIGNOFF_VDD"])
-        except KeyError as error:
-            raise measure.MeasureError(f"{error.args[0]} is not set") from None
-        except ValueError:
-            raise measure.MeasureError("SIGNOFF_VDD is not a number") from None
 
 
 # MEASUREMENT
@@ -148,7 +133,7 @@ def trip_points(bench):
 
 
 def main():
-    env = Environment()
+    env = loop.Environment()
     bench = Bench(env)
     trips, centres = trip_points(bench)
     at_trip = loop.Pulse(centres)
@@ -189,10 +174,7 @@ def main():
         handle.write("code trip_mv gain\n")
         for code, value, gain in zip(CODES, trips, gains):
             handle.write(f"{code} {1e3 * value:.3f} {gain:.3f}\n")
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            raise measure.MeasureError(f"{name} is not finite")
-        print(f"{name} = {value:.4g}")
+    measure.print_figures(figures)
     return 0
 
 

@@ -38,6 +38,24 @@ class SimulationError(Exception):
     pass
 
 
+class Environment:
+    """The corner and folders that signoff gives a command bench."""
+
+    def __init__(self, variables=os.environ):
+        try:
+            self.header = variables["SIGNOFF_HEADER"]
+            self.netlist = variables["SIGNOFF_NETLIST"]
+            self.folder = Path(variables["SIGNOFF_DIR"])
+            self.corner = variables["SIGNOFF_CORNER"]
+            self.vdd = float(variables["SIGNOFF_VDD"])
+            self.vref = float(variables["SIGNOFF_VREF"])
+            self.temp = float(variables["SIGNOFF_TEMP"])
+        except KeyError as error:
+            raise measure.MeasureError(f"{error.args[0]} is not set") from None
+        except ValueError as error:
+            raise measure.MeasureError(f"a corner setting is not a number: {error}") from None
+
+
 def pwl(points):
     return " ".join(f"{time:.5e} {value:.6g}" for time, value in points)
 

@@ -408,14 +408,15 @@ Model, logic and flow
   it is 29.05 mV up and 28.45 mV down. The trim range row measures from zero input on an
   amplifier without mismatch, so what it must cover is an amplifier's own offset. model_trim now
   gives its four amplifiers own offsets of -30, -8, +5 and +30 mV on top of the systematic one,
-  and the fault leaves 4.57 mV at ff_hot (``signoff sim`` on a patched copy).
+  and the fault leaves 4.52 mV at ff_hot and 4.07 mV at tt (CI run of commit e69e760).
 - **Decision noise larger than the review's estimate.** sa_noise gives 0.79 (ss_cold) to
   1.19 mV (ff_hot) of input-referred noise for a decision, an estimate from .noise. The
   review's 0.4 mV took 15 fF on each drain, where the drains carry about 31.5 fF, and it left out
   the trim DAC. At tt the PMOS switches of the DAC's trees make 57 % of the preamplifier's noise
   power at 100 MHz, the main pair 28 % and the auxiliary pair 14 %. With that noise on every
-  decision of its calibration, the model leaves up to 2.68 mV (ff_hot) on the four amplifiers of
-  model_trim, against 1.3 to 1.4 mV for half a step. The noiseless transistor calibration of
+  decision of its calibration, the model leaves up to 2.65 mV (ff_hot, CI run of commit e69e760)
+  on the four amplifiers of model_trim, against 1.3 to 1.4 mV for half a step, and 0.2 % of
+  1,000 amplifiers end beyond 4 mV at ff_hot and sf_hot (``make yield``, model). The noiseless transistor calibration of
   sa_trim does not see it. Capacitance on TRIMP and TRIMN or wider tree switches would lower
   it; not tried yet.
 - **Operating point of the model bench's read.** The three-cycle read of the core spent 37 s of

@@ -35,6 +35,15 @@ def untrimmed_offsets(run, corner):
     return offsets
 
 
+def reach(values, mean):
+    """Distance in mV from the mean untrimmed offset to the nearer of those that codes 0 and 31 cancel."""
+    lowest = values["trip_code16_mv"] - values["trip_code0_mv"]
+    highest = values["trip_code16_mv"] - values["trip_code31_mv"]
+    if not lowest < mean < highest:
+        raise model_table.TableError(f"the mean offset {mean:.2f} mV lies outside the trim's {lowest:.2f} to {highest:.2f} mV")
+    return min(mean - lowest, highest - mean)
+
+
 def testbench(table, vref, offsets, seed):
     """Text of a testbench that calibrates one model macro for every four offsets and prints each residual."""
     lines = ["`timescale 1ps / 1fs", "module yield_tb;", "  logic CLK = 1'b0;", "  logic RST_N = 1'b0;",
@@ -48,7 +57,8 @@ def testbench(table, vref, offsets, seed):
     for macro in range(len(offsets) // 4):
         lines.append(f"    if (macro{macro}.READY !== 1'b1) $fatal(1, \"macro {macro} not ready\");")
         for amplifier in range(4):
-            lines.append(f'    $display("residual {4 * macro + amplifier} %.4f", macro{macro}.residual_mv({amplifier}));')
+            lines.append(f'    $display("residual {4 * macro + amplifier} %.4f %0d", macro{macro}.residual_mv({amplifier}), '
+                         f'macro{macro}.code_of({amplifier}));')
     lines += ["    $finish;", "  end", "endmodule", ""]
     return "\n".join(lines)
 
@@ -65,14 +75,17 @@ def corner_yield(run, corner, folder):
     source = folder / "yield_tb.sv"
     source.write_text(testbench(table, values["vref_v"], own, SEED))
     text = icarus.simulate(folder, "yield", "yield_tb", [source, *icarus.MODEL])
-    residuals = [float(line.split()[2]) for line in text.splitlines() if line.startswith("residual ")]
-    if len(residuals) != 4 * MACROS:
-        raise icarus.SimulationError(f"{corner}: {len(residuals)} residuals printed, not {4 * MACROS}")
+    results = [(float(fields[2]), int(fields[3])) for fields in (line.split() for line in text.splitlines())
+               if fields[:1] == ["residual"]]
+    if len(results) != 4 * MACROS:
+        raise icarus.SimulationError(f"{corner}: {len(results)} residuals printed, not {4 * MACROS}")
+    residuals = [value for value, _ in results]
     trim_range = min(values["trip_code0_mv"], -values["trip_code31_mv"])
     within = sum(abs(value) <= RESIDUAL_LIMIT_MV for value in residuals)
+    saturated = sum(abs(value) > RESIDUAL_LIMIT_MV and code in (0, 31) for value, code in results)
     return {"corner": corner, "amplifiers": len(measured), "mean": mean, "sigma": sigma, "noise": values["noise_uv"],
-            "range": trim_range, "range_sigmas": (trim_range - abs(mean)) / sigma,
-            "within": 100.0 * within / len(residuals), "worst": max(abs(value) for value in residuals)}
+            "range": trim_range, "range_sigmas": reach(values, mean) / sigma, "within": 100.0 * within / len(residuals),
+            "beyond": len(residuals) - within, "saturated": saturated, "worst": max(abs(value) for value in residuals)}
 
 
 def report(rows, run, out):
@@ -80,16 +93,19 @@ def report(rows, run, out):
              f"We calibrated {4 * MACROS:,} amplifiers a corner with the macro model and its committed parameter",
              "tables (``make yield``). The untrimmed offsets are drawn from a normal distribution with the",
              f"mean and sigma of the sa_trim amplifiers of {run}, and every decision of the",
-             "calibration carries the table's Gaussian input noise. The trim range in sigmas is the trim",
-             "range less the mean offset, over the sigma. These figures come from the model.", "",
+             "calibration carries the table's Gaussian input noise. The reach in sigmas is the distance",
+             "from the mean offset to the nearer of the two untrimmed offsets that codes 0 and 31 cancel,",
+             "over the sigma, and an amplifier beyond 4 mV counts as saturated where its code is 0 or 31.",
+             "These figures come from the model.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - Corner", "     - Amplifiers measured", "     - Mean (mV)", "     - Sigma (mV)",
-             "     - Noise (uV)", "     - Trim range (mV)", "     - Range in sigmas",
-             f"     - Within {RESIDUAL_LIMIT_MV:g} mV (%)", "     - Worst residual (mV)"]
+             "     - Noise (uV)", "     - Trim range (mV)", "     - Reach in sigmas",
+             f"     - Within {RESIDUAL_LIMIT_MV:g} mV (%)", "     - Beyond, of them saturated", "     - Worst residual (mV)"]
     for row in rows:
         lines += [f"   * - {row['corner']}", f"     - {row['amplifiers']}", f"     - {row['mean']:.2f}",
                   f"     - {row['sigma']:.2f}", f"     - {row['noise']:.0f}", f"     - {row['range']:.1f}",
-                  f"     - {row['range_sigmas']:.2f}", f"     - {row['within']:.1f}", f"     - {row['worst']:.2f}"]
+                  f"     - {row['range_sigmas']:.2f}", f"     - {row['within']:.1f}",
+                  f"     - {row['beyond']}, {row['saturated']}", f"     - {row['worst']:.2f}"]
     Path(out).write_text("\n".join(lines) + "\n")
 
 
@@ -107,8 +123,8 @@ def main(argv=None):
         return 1
     report(rows, args.run, args.out)
     for row in rows:
-        print(f"{row['corner']}: {row['within']:.1f} % within {RESIDUAL_LIMIT_MV:g} mV, worst {row['worst']:.2f} mV, "
-              f"range {row['range_sigmas']:.2f} sigma")
+        print(f"{row['corner']}: {row['within']:.1f} % within {RESIDUAL_LIMIT_MV:g} mV ({row['saturated']} of "
+              f"{row['beyond']} beyond saturated), worst {row['worst']:.2f} mV, reach {row['range_sigmas']:.2f} sigma")
     return 0
 
 

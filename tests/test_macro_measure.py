@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import sys
 import tempfile
@@ -59,6 +61,39 @@ class Power(unittest.TestCase):
         time = np.linspace(0, 10e-9, 11)
         with self.assertRaises(measure.MeasureError):
             measure.mean_power(time, [(np.zeros(11), 1.2)], 5e-9, 20e-9)
+
+
+class PowerAndStandby(unittest.TestCase):
+    def table(self, cycles, read_ua, standby_ua, vref_ua):
+        """Constant VDD current in the power cycles, another elsewhere, and a constant VREF current."""
+        time = np.linspace(0.0, sequence.stop_time(cycles), 20001)
+        power = sequence.tagged(cycles, "power")
+        inside = (time >= sequence.edge_time(power[0])) & (time <= sequence.edge_time(power[-1] + 1))
+        vdd = np.where(inside, -read_ua, -standby_ua) * 1e-6
+        return {"time": time, "i_vdd": vdd, "i_vref": np.full_like(time, -vref_ua * 1e-6)}
+
+    def test_known_power_and_current(self):
+        cycles = sequence.macro_read()
+        power, standby = sequence.power_and_standby(self.table(cycles, 300.0, 2.0, 40.0), cycles, 1.2, 1.0)
+        self.assertAlmostEqual(power, 300.0 * 1.2 + 40.0 * 1.0, delta=1.0)
+        self.assertAlmostEqual(standby, 2.0 + 40.0, delta=0.2)
+
+    def test_sequence_without_standby_fails(self):
+        cycles = [cycle for cycle in sequence.macro_read() if "standby" not in cycle.tags]
+        with self.assertRaises(measure.MeasureError):
+            sequence.power_and_standby(self.table(cycles, 300.0, 2.0, 40.0), cycles, 1.2, 1.0)
+
+
+class PrintFigures(unittest.TestCase):
+    def test_names_and_values(self):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            measure.print_figures({"access_ns": 1.23456, "bits": 512.0}, 3)
+        self.assertEqual(out.getvalue(), "access_ns = 1.23\nbits = 512\n")
+
+    def test_not_finite_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.print_figures({"access_ns": float("nan")})
 
 
 class Tables(unittest.TestCase):

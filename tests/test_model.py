@@ -12,6 +12,7 @@ import gen_array  # noqa: E402
 import macro_measure as measure  # noqa: E402
 import macro_sequence as sequence  # noqa: E402
 import model  # noqa: E402
+import sense_loop as loop  # noqa: E402
 
 VDD = 1.2
 STEP = 1e-12
@@ -252,10 +253,10 @@ class Environment(unittest.TestCase):
     def test_missing_or_bad_setting_fails(self):
         good = {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": "/tmp", "SIGNOFF_CORNER": "tt",
                 "SIGNOFF_VDD": "1.2", "SIGNOFF_VREF": "1.0", "SIGNOFF_TEMP": "27"}
-        self.assertEqual(model.Environment(good).vref, 1.0)
+        self.assertEqual(loop.Environment(good).vref, 1.0)
         for broken in ({k: v for k, v in good.items() if k != "SIGNOFF_VREF"}, dict(good, SIGNOFF_TEMP="warm")):
             with self.subTest(broken=sorted(broken)), self.assertRaises(measure.MeasureError):
-                model.Environment(broken)
+                loop.Environment(broken)
 
 
 if __name__ == "__main__":

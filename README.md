@@ -11,7 +11,12 @@ start-up. An auxiliary differential pair shares the load of the preamplifier's m
 5-bit rppd ladder sets its gates. A trim voltage there reaches the main input attenuated by
 A = sqrt((Ic/I0)(beta34/beta12)), after equation (1) of "A high-resolution CMOS comparator"
 (Chong and Smith, 1987), section 2. After reset, a SystemVerilog calibrator searches all four
-codes in parallel by successive approximation and then raises READY.
+codes in parallel by successive approximation, raises READY and stops its own clock.
+
+For chip simulation the macro comes with a timed real-number SystemVerilog model,
+model/ophel_macro.sv, which runs the calibrator's own RTL on modelled decisions, with an offset
+for each amplifier and a parameter table for each corner made by CI's block runs. The datasheet
+is doc/datasheet.rst.
 
 The ladder is segmented to keep it small. TRIMP takes one of eight coarse taps, 8u apart, through
 a PMOS tree on C4 C3 C2, and TRIMN one of eight fine taps, u apart, through a tree on C1 C0 and
@@ -62,15 +67,15 @@ drains' differential while the drains fall on alone.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 Bit b of a word sits in columns 4b to 4b+3, and A[1:0] picks column 4b + A[1:0]. Accesses before
-READY are ignored. The first access after SLEEP falls may start in the fourth cycle.
+READY are ignored.
 
 ## Operation
 
 Every input is captured at the rising edge of CLK. A read drives DOUT within the access time and
 holds it until the next read resolves. A write keeps the wordline up until CLK falls. With
 SLEEP high the ladders and the sense-amplifier bias are off and accesses are ignored, while
-the trim codes stay in the calibrator; the first access may start in the fourth cycle after
-SLEEP falls.
+the trim codes stay in the calibrator. The first access after SLEEP falls may start once four
+whole cycles have passed, at the fifth rising edge.
 
 After RST_N rises, the calibrator blocks every wordline and write and fires the sense amplifiers
 in every cycle. Precharge and equalize release as in a read, so both inputs float at VDD on the
@@ -78,47 +83,83 @@ data lines of the selected column, and the calibrator sets the five bits of all 
 the MSB, two cycles a bit. During the search every trial sits half a trim step low, so the residual
 after release lies within half a step. READY rises at the 16th rising edge after reset release
 (two for the reset synchroniser, four for bias and ladder settling, ten for the bits). The
-ladders and bias stay on during calibration even when SLEEP is high.
+ladders and bias stay on during calibration even when SLEEP is high. Once READY is high a
+latch-and-AND gate in the RTL stops the calibrator's clock, and RST_N falling opens it again,
+because its 31 flip-flops clocked in every read would take most of the read-power budget. The
+calibrator takes its decisions through an AND with CAL, so DOUT toggling in reads stops at its
+input.
 
 ## Results
 
-Every figure below comes from the CI run of commit 893ade6 (`bash .ci/run` on a clean clone with
-an empty HOME, 2026-12-26, 3,177 s, SIGNOFF OPEN for signoff/ophel_macro.toml and SIGNOFF PASS
-for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the drawn
-sense amplifier's extracted netlist (Magic, capacitance only); every other block is a schematic,
-and the calibrator runs in d_cosim.
+Every figure below comes from the CI run of commit e69e760 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-26, 2,888 s, SIGNOFF PASS for signoff/ophel_macro.toml and for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the
+drawn sense amplifier's extracted netlist (Magic, capacitance only); every other block is a
+schematic, and the calibrator runs in d_cosim. Figures named model come from the macro model in
+Icarus, and the noise is an estimate.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
 | read_access | 2.5 ns max | 2.01 ns (1.23 ns at tt, 0.88 ns at ff_hot) | ss_cold | macro_read |
 | calibration_cycles | 40 max | 16 cycles | five corners | macro_read |
 | function_corners | 100 % | 100 % of 72 bits a corner | five corners | macro_read |
-| read_power | 500 uW max | 441 uW (calibrator not counted) | tt | macro_read |
+| read_power | 500 uW max | 441.1 uW (calibrator not counted) | tt | macro_read |
 | residual_offset | 4 mV max | 2.95 mV (fs_hot sample 12); worst a corner 2.64 (tt), 2.61 (ss_cold), 1.90 (ff_hot), 2.79 (sf_hot) | 80 samples | sa_trim |
-| resolve_time | 600 ps max | 592.7 ps (sample 13; the 16 from 575.0 ps up) | ss_cold | sa_trim |
-| trim_range | 30 mV min | 35.4 mV (41.6 mV at fs_hot) | ff_hot | sa_range |
+| resolve_time | 600 ps max | 592.7 ps (sample 13); the 16 samples have a mean of 583.7 ps and a sigma of 5.6 ps | ss_cold | sa_trim |
+| trim_range | 30 mV min | 35.41 mV (41.58 mV at fs_hot) | ff_hot | sa_range |
 | read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm |
 | function_typical | 512 bits | 512 bits | tt | macro_checkerboard |
+| model_agreement | 15 % max | 1.07 % (0.07 % at tt), model 2.031 ns against 2.009 ns | ss_cold | model |
+| logic_bench | 0 | 0 failed of 54 checks | RTL around the model of tt | logic |
+| logic_reset | 0 | 0 unknown outputs, SLEEP at 0 and at 1 | RTL around the model of tt | logic |
+| flow_violations | 0 | 0 | routed calibrator | flow |
+| flow_setup_slack | 0 ns min | 0.839 ns (slow), 1.520 ns (fast) | 5 % derate | flow |
+| flow_hold_slack | 0 ns min | 0.122 ns (fast), 0.291 ns (slow) | 5 % derate | flow |
+| model_committed_table (project) | 15 % max | 1.07 %, the committed tables | ss_cold | model |
+| model_trim_range (project) | 30 mV min | 35.41 mV (model) | ff_hot | model_trim |
+| model_trim_residual (project) | 4 mV max | 2.65 mV (model, noisy decisions; 1.36 mV at fs_hot) | ff_hot | model_trim |
+| calibrator_read_power (project) | 20 uW max | 15.7 uW after READY, routed, at tt | tt | flow |
+| read power with the calibrator (project goal) | 500 uW max | 456.8 uW | tt | macro_read and flow |
 | mismatch_read_snm, mismatch_write_margin (project rows) | 10 mV min | 211.4 mV, 346.7 mV | 16 samples a corner | bitcell_mismatch |
-| untrimmed_offset_sigma (printed) | none | 8.94 mV (ss_cold) to 10.19 mV (ff_hot), 9.08 mV at tt, amplifier 0 of 16 samples; over all 64 amplifiers a corner 6.73 (ss_cold) to 10.38 mV (ff_hot), against the 7 mV of the plan | 16 samples a corner | sa_trim |
-| trim_step (stretch) | 2.5 mV max | 2.58 mV (ff_hot) to 2.88 mV (fs_hot), 2.68 mV at tt; unmet | five corners | sa_range |
+| untrimmed_offset_sigma (printed) | none | 8.94 mV (ss_cold) to 10.19 mV (fs_hot), 9.08 mV at tt, amplifier 0 of 16 samples; over all 64 amplifiers a corner 6.73 (ss_cold) to 10.38 mV (ff_hot), against the 7 mV of the plan | 16 samples a corner | sa_trim |
+| sense_noise (project, printed) | none | 0.79 mV (ss_cold) to 1.19 mV (ff_hot), 0.97 mV at tt, an estimate | five corners | sa_noise |
+| trim_step (stretch) | 2.5 mV max | 2.58 mV (ff_hot) to 2.97 mV (fs_hot), 2.71 mV at tt; unmet | five corners | sa_range |
 | standby_leakage (stretch) | 0.5 uA max | 3.38 uA (0.70 uA at tt); unmet | ff_hot | macro_read |
-| model_agreement, logic and flow rows | | not built yet | | |
+
+resolve_time is met by 7.3 ps, under the 10 % of margin aimed at: the mean plus three sigma of
+its 16 samples lies at 600.5 ps, so mismatch draws beyond them are expected to miss it.
+model_trim_residual is met with 34 % to spare, but the model's yield run shows the noise at
+work (below).
 
 The same run prints, beside the rows: a data-line split at SAE of 57.0 mV (ff_hot, sf_hot) to
 83.9 mV (ss_cold) and a kickback at SAE of 0 % at every corner (macro_read); a code-16 offset of
--2.97 mV (ss_cold) to -4.14 mV (ff_hot); a preamplifier gain at fire of 1.41 (fs_hot) to 2.54
+-2.97 mV (ss_cold) to -4.16 mV (ff_hot); a preamplifier gain at fire of 1.41 (fs_hot) to 2.56
 (ss_cold), under the 2 of the plan at fs_hot, ff_hot, sf_hot and tt; a main-pair saturation
 margin at fire of -42.8 mV at fs_hot, where the main pair has just left saturation, and 7.2 to
-73.4 mV elsewhere; an auxiliary-pair margin of 64.8 mV (fs_hot) to 357.6 mV (ff_hot); and a tail
+73.5 mV elsewhere; an auxiliary-pair margin of 65.0 mV (fs_hot) to 357.5 mV (ff_hot); and a tail
 current 100 ps after SAE of 123.4 to 150 % of settled, against within 5 % in the plan
 (sa_range). The rows those items of the plan serve are met; Design failures, Sense amplifier,
-second design, has them. The planted fault fault_trim_reversed printed trim ranges of -46.2 to
--41.2 mV and was caught, and the forced-offset calibrations of `make test` ended at codes 2 and
-29 (tt), 0 and 31 (ss_cold) and 5 and 25 (ff_hot).
+second design, has them. The routed calibrator takes 3,063 um2 and draws 15.7 uW after READY,
+8.7 uW of it in the clock gate's latch, against 5 uW in the plan's budget (Design failures,
+Model, logic and flow). The forced-offset calibrations of `make test` ended at codes 2 and 29
+(tt), 0 and 31 (ss_cold) and 5 and 25 (ff_hot).
 
-`make crossings` ran every bench through at the five crossings of the specification's ranges
-with every row met (commit 6f1c755, segmented trim DAC, KLU solver; Crossings note).
+The four planted faults were caught in the same run. fault_trim_reversed printed trim ranges of
+-46.1 to -41.2 mV (sa_range). fault_aux_tail_ratio, the auxiliary tail at one finger of three in
+the layout script and the schematic, took the trim range to 25.5 (ff_hot) to 30.1 mV (fs_hot),
+under 30 mV at four corners (sa_range), and left the model's calibration residuals of 4.52 mV
+(ff_hot) and 4.07 mV (tt) (model_trim). fault_logic, the decision of amplifier 3 - k steering the
+code of amplifier k, failed 14 checks of the logic bench. fault_layout of signoff/sense_amp.toml
+was caught by DRC.
+
+Over 1,000 amplifiers a corner calibrated by the model, with offsets drawn from the mean and sigma
+of sa_trim's amplifiers and the noise of sa_noise on every decision, 99.8 % (ff_hot, sf_hot) to
+100 % (ss_cold, fs_hot) end within 4 mV, and the worst at 4.10 mV (`make yield`, model;
+doc/yield.rst). None of the five beyond 4 mV sits at code 0 or 31: the noisy decisions, not the
+range, set the misses. Codes 0 and 31 reach 3.61 sigma from the mean offset at ff_hot and 5.00 to
+6.03 sigma elsewhere.
+
+`make crossings` ran every bench of its list through at the five crossings of the specification's
+ranges with every row met (commit 6f1c755, segmented trim DAC, KLU solver; Crossings note). The
+model, model_trim, sa_noise, logic and flow benches have not been run at the crossings.
 
 The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, in the same CI run) passes
 DRC, LVS, its planted fault fault_layout and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
@@ -129,8 +170,9 @@ ss_cold and 220.4 ps at ff_hot with SAE from a kit buffer. Its area is 428 um2.
 ## Using it
 
 The project needs these tools on PATH: `signoff` (the project's sign-off), ngspice 45 with
-`vlnggen`, Verilator, xschem, KLayout's Python module (in `$PYTHON_EXE`), and the IHP SG13G2
-kit under `$PDK_ROOT`. `signoff` is the check
+`vlnggen`, Verilator, Icarus Verilog 13, xschem, OpenROAD and Yosys with the stock
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout's Python module (in `$PYTHON_EXE`), and the IHP
+SG13G2 kit under `$PDK_ROOT`. `signoff` is the check
 that decides whether the macro is signed off, and only a last line of SIGNOFF PASS from
 `signoff run signoff/ophel_macro.toml` means that it is.
 
@@ -146,7 +188,19 @@ ss_cold and ff_hot:
 
 `make layout` writes build/gds/sense_amp.gds from layout/sense_amp.py, and `make crossings`
 runs each block's shortest bench at the crossings of the specification's ranges outside CI and
-writes doc/crossings.rst.
+writes doc/crossings.rst. `make flow` runs the calibrator through the stock flow into build/flow
+and `make logic` runs its bench and reset test. After a signoff run, `make tables` writes the
+model's parameter tables from its model and model_trim runs, `make yield` writes doc/yield.rst
+and `make plots` the datasheet's plots (RUNS names the signoff folder, build/signoff/ophel_macro
+by default, and RUN the words that name the run in the files written).
+
+The model is compiled with the calibrator's RTL, for example in Icarus:
+
+    iverilog -g2012 -s top top.sv model/ophel_macro.sv rtl/trim_calibrator.sv
+
+with `ophel_macro #(.TABLE("model/tables/ss_cold.txt")) buffer (...)` in the chip's netlist.
+Its parameters, the own offset of each amplifier among them, are listed in the datasheet's Model
+section; VREF is a real input.
 
 Both set up what they need on a fresh machine (`.ci/setup`: apt packages where missing and a
 Python environment in build/venv). `bash .ci/run` is the continuous integration: it sets up,
@@ -158,43 +212,51 @@ signoff/pending and the wall time of each step.
 | Folder | Contents |
 |---|---|
 | xschem/ | one schematic and symbol a leaf cell, and the xschemrc |
-| spice/ | the hand-written macro top, and the array typed out by `spice/gen_array.py` |
+| spice/ | the hand-written macro top and its core without the calibrator, and the array typed out by `spice/gen_array.py` |
 | rtl/ | the calibrator and its d_cosim wrapper |
+| model/ | the macro model, its parameter tables of the five corners with their generator `model/make_tables.py`, and the yield run |
+| flow/ | the calibrator's configuration, constraints and one script for the stock OpenROAD flow |
 | layout/ | the KLayout script of the sense amplifier and the script that renders its picture |
 | bench/ | ngspice decks, command benches and their measurement code, and the crossing runs |
 | signoff/ | the macro's configuration, the locked limits copy, the drawn sense amplifier's own configuration and the pending list |
-| tests/ | unit tests of the measurement code, the forced-offset calibration run and the planted faults |
-| doc/ | design review, design failure notes, the crossing runs and the layout picture |
+| tests/ | unit tests of the measurement code and the model, their cases, the forced-offset calibration run and the planted faults |
+| doc/ | datasheet, design review, design failure notes, the crossing runs, the model's yield, the plots and the script that draws them |
 
 `spice/array.spice` and `bench/macro_read_stim.spice` are generated; `make check-generated`
-compares them with their generators' output.
+compares them with their generators' output. The tables in model/tables are generated by
+`make tables` from a CI run and say which.
 
 ## Simulation cost
 
-One ngspice thread a run. The figures are from the CI run of commit 893ade6 on the eight cores:
-CPU seconds as sa_trim records them for its own runs, and wall time from the run folders
+One ngspice thread a run. The figures are from the CI run of commit e69e760 on the eight cores: CPU seconds as sa_trim,
+the model bench and the flow record them for their own runs, and wall time from the run folders
 elsewhere, each run sharing the machine with seven to fourteen others.
 
 | Bench | Runs in CI | Each | In all |
 |---|---|---|---|
-| sa_trim, 16 samples at five corners | 80 | 108 to 172 s CPU (means 121 s at fs_hot to 148 s at ss_cold), 58 to 93 s of it the calibration | about 178 CPU minutes |
-| macro_checkerboard, eight parts of 52 cycles | 8 | 16.0 to 16.7 minutes wall | about 131 minutes |
-| macro_read, 54 cycles | 5 | 15.4 (sf_hot) to 17.8 minutes (ss_cold) wall | about 83 minutes |
-| sa_range, five corners, and fault_trim_reversed | 10 | 1.0 to 1.6 minutes wall | about 12 minutes |
-| make test: unit tests and three forced-offset calibrations | 3 | 78 s wall for the step | about 3 minutes |
-| bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 90 | seconds | about 3 minutes |
+| sa_trim, 16 samples at five corners | 80 | 92 to 131 s CPU (means 100 s at fs_hot to 113 s at tt and ss_cold), 51 to 67 s of it the calibration | about 144 CPU minutes |
+| macro_checkerboard, eight parts of 52 cycles | 8 | 17.5 minutes wall | about 140 minutes |
+| macro_read, 54 cycles | 5 | 13.0 to 14.9 minutes wall | about 70 minutes |
+| model: block runs, a three-cycle read of the core and two model runs | 5 | 107 to 143 s CPU (3.3 to 4.6 minutes wall) | about 10 CPU minutes |
+| model_trim: trip points at four codes, sa_noise's analysis and the model's calibration | 5 | 1.3 to 1.8 minutes wall | about 8 minutes |
+| sa_range, five corners | 5 | 0.8 to 1.3 minutes wall | about 5 minutes |
+| faults: fault_trim_reversed and fault_aux_tail_ratio on sa_range, fault_aux_tail_ratio on model_trim, fault_logic | 16 | two cores a fault, all four together | 139 s wall at the end of the run |
+| flow: the stock flow on the calibrator, its timing and a gate-level power run | 1 | 73 s CPU on two cores, 2.1 minutes wall | about 2 minutes |
+| sa_noise | 5 | 23 to 28 s wall | about 2 minutes |
+| make test: unit tests and three forced-offset calibrations | 3 | 60 s wall for the step | about 3 minutes |
+| logic, bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 91 | seconds | about 1 minute |
 
-That is about 410 minutes of runs on eight cores, and CI took 3,177 s (53 minutes), inside the
-60 minutes it must keep but over the 45 aimed at. A sa_trim sample still costs more than the
-90 s aimed at; its calibration simulates 68 ns at about 1 s of CPU a nanosecond. Signoff starts
-the runs in the order of the rows, the locked ones first: macro_read (read_access) at once,
-then the sa_trim samples, sa_range and bitcell_snm, and the checkerboard (function_typical) only
-when all of those have started, 33 minutes after signoff began, so its parts end the run; the
-order of the benches in signoff/ophel_macro.toml does not change this.
-Design failures, Tools and flow, has the five attempts on sa_trim's cost. The segmented trim
-DAC (41 transistors a ladder in place of 165) halved a sample, and with it and ngspice's KLU
-solver, now in every deck, a macro_read run went from 22.6 to 29.8 minutes in the CI run of
-commit 6adcd67 down to 15.4 to 17.8.
+That is about 390 minutes of runs on eight cores, and CI took 2,888 s (48 minutes), inside the
+60 minutes it must keep but over the 45 aimed at. The spec check took 2,667 s, and the planted
+faults, which signoff runs after every other check, 139 s more. A sa_trim sample still costs
+more than the 90 s aimed at; its calibration simulates 68 ns at about 0.85 s of CPU a
+nanosecond. Signoff starts the runs in the order of the rows, the locked ones first: macro_read
+(read_access) at once, then the sa_trim samples, sa_range and bitcell_snm, and the checkerboard
+(function_typical) once those have all started, 27 minutes after signoff began, so its parts end
+the spec check; the model, model_trim, flow and sa_noise runs share the cores with it. The
+order of the benches in signoff/ophel_macro.toml does not change this. Design failures, Tools
+and flow, has the five attempts on sa_trim's cost, and Model, logic and flow the faster trip
+search of sa_range and model_trim (seven or eight runs a corner in place of ten).
 
 The macro with its bench drivers and loads holds about 4,500 elements and 12,744 circuit
 equations. ngspice's KLU solver cuts the macro's matrix factor time to a third; side by side at
