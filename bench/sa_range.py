@@ -115,8 +115,8 @@ class Bench:
         """Decision and latch imbalance trace of every amplifier for one pulse of differential currents."""
         pulse = loop.Pulse(currents)
         table = self.simulate([pulse])
-        found = loop.decisions(table, pulse.window, self.env.vdd)
         traces = loop.latch_traces(table, pulse.window, self.env.vdd)
+        found = loop.decided(traces)
         for amplifier, (current, differential) in enumerate(zip(currents, loop.differentials(table, pulse.window, self.env.vdd))):
             self.measured[amplifier][current] = differential
         start, _ = loop.sense_window(table, pulse.window, self.env.vdd)

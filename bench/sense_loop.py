@@ -239,8 +239,13 @@ def decisions(table, pulse, vdd):
     The latch imbalance is read rather than OUT, because near its trip point a latch may still
     be regenerating when SAE falls at ss_cold.
     """
+    return decided(latch_traces(table, pulse, vdd))
+
+
+def decided(traces):
+    """The decision that each amplifier's latch imbalance trace ends on."""
     result = []
-    for amplifier, trace in enumerate(latch_traces(table, pulse, vdd)):
+    for amplifier, trace in enumerate(traces):
         if abs(trace[-1]) < DECIDED:
             raise measure.MeasureError(f"amplifier {amplifier} undecided, latch imbalance {trace[-1]:.3g} V")
         result.append(int(trace[-1] > 0))
