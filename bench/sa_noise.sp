@@ -92,28 +92,28 @@ btemp temp_node 0 v=temper
 
 .control
 * WINDOW
-save v(sae) v(xsa0.fire) v(xsa0.drain_p) v(xsa0.drain_n) v(inp0) v(inn0) v(vbn)
+save v(sae) v(xsa0.sharp2) v(xsa0.drain_p) v(xsa0.drain_n) v(inp0) v(inn0) v(vbn)
 tran 5p 2n
 let half = vdd / 2
 let drains = (v(xsa0.drain_p) + v(xsa0.drain_n)) / 2
 meas tran sae_at when v(sae)=$&half rise=1
-meas tran fire_at when v(xsa0.fire)=$&half rise=1
+meas tran latch_at when v(xsa0.sharp2)=$&half fall=1
 meas tran start_v find drains at=$&sae_at
-meas tran fire_v find drains at=$&fire_at
-let mid_v = (start_v + fire_v) / 2
+meas tran latch_v find drains at=$&latch_at
+let mid_v = (start_v + latch_v) / 2
 meas tran mid_at when drains=$&mid_v fall=1
 meas tran vbn_mid find v(vbn) at=$&mid_at
 meas tran inp_mid find v(inp0) at=$&mid_at
 meas tran inn_mid find v(inn0) at=$&mid_at
 let split = inp_mid - inn_mid
-let window_ps = (fire_at - sae_at) * 1e12
-let fall_mv = (start_v - fire_v) * 1e3
+let window_ps = (latch_at - sae_at) * 1e12
+let fall_mv = (start_v - latch_v) * 1e3
 print window_ps fall_mv
 
 * MID-WINDOW OPERATING POINT
-* The drains are held halfway down their fall from SAE to fire, VBN and the lines at their
-* values at that instant. rep has crossed the first inverter's threshold by then while sharp2
-* and fire have not switched, so rep is held at VDD to keep the chain at those levels.
+* The drains are held halfway down their fall from SAE to the latch's start, VBN and the lines
+* at their values at that instant. rep has crossed the first inverter's threshold by then while
+* sharp2 and fire have not switched, so rep is held at VDD to keep the chain at those levels.
 alter @vsense_hold[dc] = $&vdd
 alter @vhold_drain[dc] = $&mid_v
 alter @vhold_rep[dc] = $&vdd

@@ -40,12 +40,13 @@ def bracket_trips(measured, brackets, estimates):
     return result
 
 
-def fire_instant(table, amplifier, start, stop, vdd):
+def latch_start(table, amplifier, start, stop, vdd):
+    """sharp2 falling through half the supply, where the cross pair's common source is pulled down."""
     time = measure.column(table, "time")
-    fire = measure.first_crossing(time, measure.column(table, f"v(xsa{amplifier}.fire)"), vdd / 2, True, start, stop)
-    if fire is None:
-        raise measure.MeasureError(f"amplifier {amplifier} never fired between {start:.4g} and {stop:.4g} s")
-    return fire
+    at = measure.first_crossing(time, measure.column(table, f"v(xsa{amplifier}.sharp2)"), vdd / 2, False, start, stop)
+    if at is None:
+        raise measure.MeasureError(f"the latch of amplifier {amplifier} never started between {start:.4g} and {stop:.4g} s")
+    return at
 
 
 def drain_differential(table, amplifier, at):
@@ -147,16 +148,16 @@ def main():
         outputs, inputs = [], []
         for pulse in (plus, minus):
             start, stop = loop.sense_window(table, pulse.window, env.vdd)
-            fire = fire_instant(table, amplifier, start, stop, env.vdd)
-            outputs.append(drain_differential(table, amplifier, fire))
+            latch = latch_start(table, amplifier, start, stop, env.vdd)
+            outputs.append(drain_differential(table, amplifier, latch))
             inputs.append(loop.differentials(table, pulse.window, env.vdd)[amplifier])
         gains.append(-preamp_gain(outputs[0], outputs[1], inputs[0], inputs[1]))
 
     start, stop = loop.sense_window(table, at_trip.window, env.vdd)
     main_margins, aux_margins = [], []
     for amplifier in MARGIN_AMPLIFIERS:
-        fire = fire_instant(table, amplifier, start, stop, env.vdd)
-        main, aux = saturation_margins(table, amplifier, fire)
+        latch = latch_start(table, amplifier, start, stop, env.vdd)
+        main, aux = saturation_margins(table, amplifier, latch)
         main_margins += main
         aux_margins += aux
 

@@ -107,9 +107,9 @@ xprobe_aux_n3 d_aux_n3 g_aux_n3 s_aux_n3 0 sg13_lv_nmos w=2.5u l=0.5u ng=1 m=1
 
 .control
 save time sae vbn inp0 inn0 out0 out_b0 trimp0 trimn0 inp1 inn1 out1 out_b1 trimp1 trimn1 inp2 inn2
-+ out2 out_b2 trimp2 trimn2 inp3 inn3 out3 out_b3 trimp3 trimn3 xsa0.fire xsa0.drain_p xsa0.drain_n
-+ xsa1.fire xsa1.drain_p xsa1.drain_n xsa2.fire xsa2.drain_p xsa2.drain_n xsa3.fire xsa3.drain_p
-+ xsa3.drain_n xsa0.lat_p xsa0.lat_n xsa1.lat_p xsa1.lat_n xsa2.lat_p xsa2.lat_n xsa3.lat_p xsa3.lat_n
++ out2 out_b2 trimp2 trimn2 inp3 inn3 out3 out_b3 trimp3 trimn3 xsa0.fire xsa0.sharp2 xsa0.drain_p
++ xsa0.drain_n xsa1.fire xsa1.sharp2 xsa1.drain_p xsa1.drain_n xsa2.fire xsa2.sharp2 xsa2.drain_p
++ xsa2.drain_n xsa3.fire xsa3.sharp2 xsa3.drain_p xsa3.drain_n xsa0.lat_p xsa0.lat_n xsa1.lat_p xsa1.lat_n xsa2.lat_p xsa2.lat_n xsa3.lat_p xsa3.lat_n
 + @n.xprobe_main_p0.nsg13_lv_nmos[vth] @n.xprobe_main_n0.nsg13_lv_nmos[vth]
 + @n.xprobe_aux_p0.nsg13_lv_nmos[vth] @n.xprobe_aux_n0.nsg13_lv_nmos[vth]
 + @n.xprobe_main_p1.nsg13_lv_nmos[vth] @n.xprobe_main_n1.nsg13_lv_nmos[vth]
@@ -122,9 +122,10 @@ set wr_singlescale
 set wr_vecnames
 wrdata range.txt v(sae) v(vbn) v(inp0) v(inn0) v(out0) v(out_b0) v(trimp0) v(trimn0) v(inp1) v(inn1)
 + v(out1) v(out_b1) v(trimp1) v(trimn1) v(inp2) v(inn2) v(out2) v(out_b2) v(trimp2) v(trimn2) v(inp3)
-+ v(inn3) v(out3) v(out_b3) v(trimp3) v(trimn3) v(xsa0.fire) v(xsa0.drain_p) v(xsa0.drain_n)
-+ v(xsa1.fire) v(xsa1.drain_p) v(xsa1.drain_n) v(xsa2.fire) v(xsa2.drain_p) v(xsa2.drain_n)
-+ v(xsa3.fire) v(xsa3.drain_p) v(xsa3.drain_n) v(xsa0.lat_p) v(xsa0.lat_n) v(xsa1.lat_p) v(xsa1.lat_n)
++ v(inn3) v(out3) v(out_b3) v(trimp3) v(trimn3) v(xsa0.fire) v(xsa0.sharp2) v(xsa0.drain_p)
++ v(xsa0.drain_n) v(xsa1.fire) v(xsa1.sharp2) v(xsa1.drain_p) v(xsa1.drain_n) v(xsa2.fire)
++ v(xsa2.sharp2) v(xsa2.drain_p) v(xsa2.drain_n) v(xsa3.fire) v(xsa3.sharp2) v(xsa3.drain_p)
++ v(xsa3.drain_n) v(xsa0.lat_p) v(xsa0.lat_n) v(xsa1.lat_p) v(xsa1.lat_n)
 + v(xsa2.lat_p) v(xsa2.lat_n) v(xsa3.lat_p) v(xsa3.lat_n) @n.xprobe_main_p0.nsg13_lv_nmos[vth]
 + @n.xprobe_main_n0.nsg13_lv_nmos[vth] @n.xprobe_aux_p0.nsg13_lv_nmos[vth]
 + @n.xprobe_aux_n0.nsg13_lv_nmos[vth] @n.xprobe_main_p1.nsg13_lv_nmos[vth]

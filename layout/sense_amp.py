@@ -30,17 +30,16 @@ DEVICES = {
     'Mreset_lat_p': ('pmos', 1.0, 0.13, 1, 'lat_p', 'SAE', 'VDD'),
     'Mreset_lat_n': ('pmos', 1.0, 0.13, 1, 'lat_n', 'SAE', 'VDD'),
     'Mreset_rep':   ('pmos', 0.3, 0.13, 1, 'rep', 'SAE', 'VDD'),
-    'Msharp1_p':    ('pmos', 1.0, 0.13, 1, 'sharp1', 'rep', 'VDD'),
+    'Msharp1_p':    ('pmos', 2.0, 0.13, 1, 'sharp1', 'rep', 'VDD'),
     'Msharp1_n':    ('nmos', 0.5, 0.13, 1, 'sharp1', 'rep', 'VSS'),
     'Msharp2_p':    ('pmos', 3.0, 0.13, 1, 'sharp2', 'sharp1', 'VDD'),
-    'Msharp2_n':    ('nmos', 1.5, 0.13, 1, 'sharp2', 'sharp1', 'VSS'),
+    'Msharp2_n':    ('nmos', 3.0, 0.13, 1, 'sharp2', 'sharp1', 'VSS'),
     'Mfire_p':      ('pmos', 3.0, 0.13, 1, 'fire', 'sharp2', 'VDD'),
     'Mfire_n':      ('nmos', 1.5, 0.13, 1, 'fire', 'sharp2', 'VSS'),
     'Miso_p':       ('pmos', 1.0, 0.13, 1, 'lat_p', 'fire', 'drain_p'),
     'Miso_n':       ('pmos', 1.0, 0.13, 1, 'lat_n', 'fire', 'drain_n'),
-    'Mlat_tail':    ('nmos', 3.0, 0.13, 1, 'lat_tail', 'fire', 'VSS'),
-    'Mcross_n_p':   ('nmos', 3.0, 0.25, 1, 'lat_p', 'lat_n', 'lat_tail'),
-    'Mcross_n_n':   ('nmos', 3.0, 0.25, 1, 'lat_n', 'lat_p', 'lat_tail'),
+    'Mcross_n_p':   ('nmos', 3.0, 0.25, 1, 'lat_p', 'lat_n', 'sharp2'),
+    'Mcross_n_n':   ('nmos', 3.0, 0.25, 1, 'lat_n', 'lat_p', 'sharp2'),
     'Mcross_p_p':   ('pmos', 2.0, 0.13, 1, 'lat_p', 'lat_n', 'VDD'),
     'Mcross_p_n':   ('pmos', 2.0, 0.13, 1, 'lat_n', 'lat_p', 'VDD'),
     'Mout_p':       ('pmos', 2.0, 0.13, 1, 'OUT', 'lat_p', 'VDD'),
@@ -393,8 +392,7 @@ class Builder:
         p_device = self.place(p_name, x0, P_TOP - DEVICES[p_name][1], key=key + '_p')
         n_device = None
         if n_name:
-            n_device = self.place(n_name, x0, N_BOTTOM, parts=2 if n_name == 'Mlat_tail' else 1,
-                                  key=key + '_n')
+            n_device = self.place(n_name, x0, N_BOTTOM, key=key + '_n')
             x = p_device.gates[0]
             self.box('GatPoly', x - 0.065, P_TOP, x + 0.065, N_BOTTOM)
         return p_device, n_device
@@ -448,7 +446,7 @@ class Builder:
             out_name = 'Mout' + ('' if side < 0 else '_b')
             out_p, out_n = self.column(out_name + '_p', out_name + '_n', x0('out'), 'out' + suffix)
             reset, _ = self.column('Mreset' + suffix, None, x0('reset'), 'reset' + suffix)
-            iso, lat_tail = self.column('Miso' + suffix, 'Mlat_tail', x0('iso'), 'iso' + suffix)
+            iso, _ = self.column('Miso' + suffix, None, x0('iso'), 'iso' + suffix)
             reset_lat = self.place('Mreset_lat' + suffix, x0('reset_lat'), P_TOP - 1.0)
 
             # output: drain strip outward, gate contact in the gap and Metal1 from the latch drain
@@ -483,13 +481,11 @@ class Builder:
             self.m2(gate, pad_y, gate, reset_sae)
             vdd_xs.append(reset_lat.strips[1] if side < 0 else reset_lat.strips[0])
 
-            # isolation switch and latch tail half share the fire gate
+            # isolation switch on fire from above
             gate = iso.gates[0]
             self.gate_contact(gate, gap_fire, gate, 0.13, P_TOP, via=True, grow=(0.1, 0, 0.1, 0))
             self.fire_xs.append(gate)
             self.strip(iso_inner, P_TOP - 0.3, gap_sae + 0.1)
-            tail_outer = lat_tail.strips[0] if side < 0 else lat_tail.strips[1]
-            vss_xs.append((tail_outer, lat_tail.top))
 
         self.m2(min(self.fire_xs), gap_fire, max(self.fire_xs), gap_fire)
         self.m2(min(self.sae_xs), gap_sae, max(self.sae_xs), gap_sae)
@@ -531,11 +527,11 @@ class Builder:
         for side in (-1, 1):
             self.box('pSD', side * 0.5, P_TOP - 1.3, side * 1.14, P_TOP + 0.3)
 
-        # latch tail across the pair
-        tail_x = self.devices['iso_n_n'].strips[0]
-        for x in (-tail_x, 0.0, tail_x):
+        # the cross pair's common source to the sharp2 inverter's drain, which is the latch tail
+        sharp2_x = self.devices['sharp2_p'].strips[1]
+        for x in (sharp2_x, 0.0):
             self.via(x, N_BOTTOM + 0.4)
-        self.m2(-tail_x, N_BOTTOM + 0.4, tail_x, N_BOTTOM + 0.4)
+        self.m2(sharp2_x, N_BOTTOM + 0.4, 0.0, N_BOTTOM + 0.4)
 
         # cross-coupling above row 4: lat_p on the lower track, lat_n on the upper
         tracks = ((-0.63, lat_p_y, cross_nn.gates[0], 0.2, (0, 0.125, 0, 0), 'lat_p'),

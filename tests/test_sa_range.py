@@ -17,13 +17,14 @@ def ramp(time, start, stop, low, high):
     return low + (high - low) * np.clip((time - start) / (stop - start), 0.0, 1.0)
 
 
-def range_table(fire=1.3e-9):
-    """Amplifier k's fire rises over 100 ps from fire + 10 ps * k; drain_p falls 0.4 V and drain_n 0.3 V
-    over 1 ns from SAE."""
+def range_table(latch=1.3e-9, falling=True):
+    """Amplifier k's sharp2 falls over 100 ps from latch + 10 ps * k (rises where falling is False);
+    drain_p falls 0.4 V and drain_n 0.3 V over 1 ns from SAE."""
     time = np.linspace(0.0, 3e-9, 3001)
     table = {"time": time, "v(vbn)": np.full_like(time, 0.4)}
     for amplifier in range(4):
-        table[f"v(xsa{amplifier}.fire)"] = ramp(time, fire + 10e-12 * amplifier, fire + 10e-12 * amplifier + 100e-12, 0.0, VDD)
+        low, high = (VDD, 0.0) if falling else (0.0, VDD)
+        table[f"v(xsa{amplifier}.sharp2)"] = ramp(time, latch + 10e-12 * amplifier, latch + 10e-12 * amplifier + 100e-12, low, high)
         table[f"v(xsa{amplifier}.drain_p)"] = ramp(time, SAE, SAE + 1e-9, VDD, VDD - 0.4)
         table[f"v(xsa{amplifier}.drain_n)"] = ramp(time, SAE, SAE + 1e-9, VDD, VDD - 0.3)
         table[f"v(inp{amplifier})"] = np.full_like(time, 1.21)
@@ -63,15 +64,19 @@ class BracketTripsTest(unittest.TestCase):
 
 
 class PreampTest(unittest.TestCase):
-    def test_fire_instant_is_the_half_supply_crossing(self):
+    def test_latch_start_is_the_falling_half_supply_crossing(self):
         table = range_table()
-        self.assertAlmostEqual(sa_range.fire_instant(table, 2, SAE, 2.5e-9, VDD), 1.37e-9, delta=2e-12)
+        self.assertAlmostEqual(sa_range.latch_start(table, 2, SAE, 2.5e-9, VDD), 1.37e-9, delta=2e-12)
 
-    def test_no_fire_fails(self):
+    def test_rising_sharp2_is_no_start(self):
         with self.assertRaises(measure.MeasureError):
-            sa_range.fire_instant(range_table(fire=2.8e-9), 0, SAE, 2.5e-9, VDD)
+            sa_range.latch_start(range_table(falling=False), 0, SAE, 2.5e-9, VDD)
 
-    def test_drain_differential_at_fire(self):
+    def test_no_start_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            sa_range.latch_start(range_table(latch=2.8e-9), 0, SAE, 2.5e-9, VDD)
+
+    def test_drain_differential_at_latch_start(self):
         # 350 ps into the 1 ns fall: drain_p down 140 mV, drain_n down 105 mV
         value = sa_range.drain_differential(range_table(), 0, SAE + 350e-12)
         self.assertAlmostEqual(value, -0.035, delta=1e-4)

@@ -96,15 +96,11 @@ N 1420 1530 1420 1550 {lab=lat_n}
 N 1380 1500 1360 1500 {lab=fire}
 N 1420 1470 1420 1450 {lab=drain_n}
 N 1420 1500 1440 1500 {lab=VDD}
-N 2120 1530 2120 1550 {lab=VSS}
-N 2080 1500 2060 1500 {lab=fire}
-N 2120 1470 2120 1450 {lab=lat_tail}
-N 2120 1500 2140 1500 {lab=VSS}
-N 20 1830 20 1850 {lab=lat_tail}
+N 20 1830 20 1850 {lab=sharp2}
 N -20 1800 -40 1800 {lab=lat_n}
 N 20 1770 20 1750 {lab=lat_p}
 N 20 1800 40 1800 {lab=VSS}
-N 720 1830 720 1850 {lab=lat_tail}
+N 720 1830 720 1850 {lab=sharp2}
 N 680 1800 660 1800 {lab=lat_p}
 N 720 1770 720 1750 {lab=lat_n}
 N 720 1800 740 1800 {lab=VSS}
@@ -340,7 +336,7 @@ C {lab_pin.sym} 1420 850 3 0 {name=l59 sig_type=std_logic lab=tail_rep}
 C {lab_pin.sym} 1440 900 2 0 {name=l60 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 900 0 0 {name=Msharp1_p
 l=0.13u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -376,7 +372,7 @@ C {lab_pin.sym} 720 1150 3 0 {name=l71 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 740 1200 2 0 {name=l72 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1200 0 0 {name=Msharp2_n
 l=0.13u
-w=1.5u
+w=3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -434,18 +430,6 @@ C {lab_pin.sym} 1420 1550 1 0 {name=l89 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 1360 1500 0 0 {name=l90 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1420 1450 3 0 {name=l91 sig_type=std_logic lab=drain_n}
 C {lab_pin.sym} 1440 1500 2 0 {name=l92 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1500 0 0 {name=Mlat_tail
-l=0.13u
-w=3u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 1550 1 0 {name=l93 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2060 1500 0 0 {name=l94 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 2120 1450 3 0 {name=l95 sig_type=std_logic lab=lat_tail}
-C {lab_pin.sym} 2140 1500 2 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mcross_n_p
 l=0.25u
 w=3u
@@ -454,7 +438,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 1850 1 0 {name=l97 sig_type=std_logic lab=lat_tail}
+C {lab_pin.sym} 20 1850 1 0 {name=l97 sig_type=std_logic lab=sharp2}
 C {lab_pin.sym} -40 1800 0 0 {name=l98 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 20 1750 3 0 {name=l99 sig_type=std_logic lab=lat_p}
 C {lab_pin.sym} 40 1800 2 0 {name=l100 sig_type=std_logic lab=VSS}
@@ -466,7 +450,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1850 1 0 {name=l101 sig_type=std_logic lab=lat_tail}
+C {lab_pin.sym} 720 1850 1 0 {name=l101 sig_type=std_logic lab=sharp2}
 C {lab_pin.sym} 660 1800 0 0 {name=l102 sig_type=std_logic lab=lat_p}
 C {lab_pin.sym} 720 1750 3 0 {name=l103 sig_type=std_logic lab=lat_n}
 C {lab_pin.sym} 740 1800 2 0 {name=l104 sig_type=std_logic lab=VSS}
@@ -604,17 +588,16 @@ T {always-on unit holds src_main near its bias between decisions, so integration
 T {as Mkeep_main} 2190 575 0 0 0.2 0.2 {}
 T {replica reset} 90 875 0 0 0.2 0.2 {}
 T {as Mswitch_main} 790 875 0 0 0.2 0.2 {}
-T {14 units into the small rep node, fire comes when the drains have fallen 0.15 to 0.22 V at every corner} 1490 875 0 0 0.2 0.2 {}
-T {small load on rep, drives the wider sharp2} 2190 875 0 0 0.2 0.2 {}
+T {14 units into the small rep node, the latch starts when the drains have fallen 0.2 to 0.25 V at every corner} 1490 875 0 0 0.2 0.2 {}
+T {2 um, so sharp1 rises sharply from the rep ramp and the latch starts early} 2190 875 0 0 0.2 0.2 {}
 T {as Msharp1_p} 90 1175 0 0 0.2 0.2 {}
-T {sharpens the slow rep ramp, so isolation and latch tail switch together, and drives both stop switches} 790 1175 0 0 0.2 0.2 {}
-T {as Msharp2_p} 1490 1175 0 0 0.2 0.2 {}
-T {drives the latch tail and both isolation gates, about 6 fF} 2190 1175 0 0 0.2 0.2 {}
+T {holds sharp2, the common source of the NMOS cross pair, at VDD between decisions, so the latch draws no current and starts every decision from the same state} 790 1175 0 0 0.2 0.2 {}
+T {the latch tail, 3 um, takes the cross pair's sources and the stop switches down together} 1490 1175 0 0 0.2 0.2 {}
+T {drives the isolation gates, one stage after the latch starts} 2190 1175 0 0 0.2 0.2 {}
 T {as Mfire_p} 90 1475 0 0 0.2 0.2 {}
 T {lat_p follows drain_p until fire, 1 um so lat_p keeps up with the drain at ss_cold} 790 1475 0 0 0.2 0.2 {}
 T {as Miso_p} 1490 1475 0 0 0.2 0.2 {}
-T {latch tail, sized with the cross pair for 590 ps at ss_cold with the wire loads below} 2190 1475 0 0 0.2 0.2 {}
-T {0.75 um2, 6.4 mV pair sigma at the drains, divided by the preamplifier gain} 90 1775 0 0 0.2 0.2 {}
+T {0.75 um2, 6.4 mV pair sigma at the drains, divided by the preamplifier gain, sources on sharp2} 90 1775 0 0 0.2 0.2 {}
 T {as Mcross_n_p} 790 1775 0 0 0.2 0.2 {}
 T {restores the winner, holds the latch common mode up at ss_cold} 1490 1775 0 0 0.2 0.2 {}
 T {as Mcross_p_p} 2190 1775 0 0 0.2 0.2 {}

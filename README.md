@@ -26,10 +26,12 @@ code, 857 to 946 mV at tt.
 
 The preamplifier integrates. While SAE is low, PMOS devices hold its drains at VDD. SAE closes
 series switches under both tail sources, whose gates stay on VBN, and both pairs discharge the
-drains together. A replica of the tail current on a small node raises fire once the drains have
-fallen 0.15 to 0.22 V, well inside the main pair's saturation. fire opens PMOS switches between
-the drains and a cross-coupled latch and enables the latch's tail, so the latch resolves the
-drains' differential while the drains fall on alone.
+drains together. A replica of the tail current on a small node, through two inverters, pulls
+sharp2 low once the drains have fallen 0.2 to 0.25 V, inside the main pair's saturation. sharp2
+is the common source of the latch's NMOS cross pair and the gate of the tails' stop switches, so
+the latch starts as the integration stops. One inverter later, fire opens the PMOS switches
+between the drains and the latch. Between decisions sharp2 sits at VDD, so the latch draws no
+current and every decision starts from the same state, whatever cycles went before.
 
 ## Block diagram
 
