@@ -1,3 +1,4 @@
+import math
 import os
 import resource
 import sys
@@ -28,8 +29,10 @@ FOUND = ("vdd", "read")
 LINEAR_LIMIT = 0.15  # V of latch imbalance up to which it scales with the input
 PRIOR_MV_PER_UA = 9.0  # tt; each amplifier's own slope is fitted once it has two points
 MAX_RUNS = 5
+MAX_PAUSE_RUNS = 3
 RESOLVE_MV = 8.0
 RESOLVE_SLACK_MV = 1.0  # a resolve pulse further off its target is repeated in the next run
+PAUSES = (1, 4)  # idle cycles of loop.PERIOD ahead of a paused resolve pair
 
 
 def environment():
@@ -89,7 +92,11 @@ class Bench:
                                    for _ in range(loop.AMPLIFIERS)]
         self.points = {name: [[] for _ in range(loop.AMPLIFIERS)] for name in SEARCHES}
         self.resolve = None
+        self.resolve_times = None
         self.reached = None
+        self.paused = {cycles: None for cycles in PAUSES}
+        self.paused_reached = {cycles: None for cycles in PAUSES}
+        self.paused_points = {cycles: [[] for _ in range(loop.AMPLIFIERS)] for cycles in PAUSES}
         self.seconds = []
 
     def pending(self, name):
@@ -97,6 +104,9 @@ class Bench:
 
     def finished(self):
         return self.resolve is not None and not any(any(self.pending(name)) for name in SEARCHES)
+
+    def paused_done(self):
+        return all(times is not None for times in self.paused.values())
 
     def search_pulses(self, name):
         common = SEARCHES[name][0]
@@ -110,9 +120,12 @@ class Bench:
         return [loop.Pulse([current_for(self.points[name][amplifier], targets[amplifier][index])
                             for amplifier in range(loop.AMPLIFIERS)], common) for index in range(count)]
 
-    def resolve_pulses(self):
-        return [loop.Pulse([current_for(self.points["vdd"][amplifier], sign * RESOLVE_MV * 1e-3)
-                            for amplifier in range(loop.AMPLIFIERS)]) for sign in (1, -1)]
+    def resolve_pulses(self, cycles=0):
+        points = self.points["vdd"]
+        if cycles:
+            points = [shared + own for shared, own in zip(points, self.paused_points[cycles])]
+        return [loop.Pulse([current_for(points[amplifier], sign * RESOLVE_MV * 1e-3) for amplifier in range(loop.AMPLIFIERS)],
+                           idle=cycles * loop.PERIOD) for sign in (1, -1)]
 
     def record(self, name, pulse, table, active):
         vdd = self.setting["vdd"]
@@ -151,12 +164,32 @@ class Bench:
         before = child_seconds()
         table = loop.run("sense_trip.sp", stimuli, self.setting["folder"], f"trip{index}", self.setting["header"],
                          self.setting["netlist"], "trip.txt")
-        self.seconds.append((f"trip{index}", child_seconds() - before, len(found) + len(reset), len(segments) > 1))
+        self.seconds.append((f"trip{index}", child_seconds() - before, len(found) + len(reset), len(segments) > 1, 0))
 
         for name, pulse, active in jobs:
             self.record(name, pulse, table, active)
         if resolving:
             self.measure_resolve(table, resolve)
+
+    def pause_run(self, index):
+        """Paused resolve pairs at the found codes, in a run of their own after the trip runs.
+
+        At ss_cold the reset segment's codes change while the last resolve pulse ahead of it is still
+        resolving, so pulses appended to a trip run would shift resolve_ps. An unmeasured back-to-back
+        pair goes first, so that every paused pulse follows a decision of the other sign.
+        """
+        paused = {cycles: self.resolve_pulses(cycles) for cycles in PAUSES if self.paused[cycles] is None}
+        pulses = self.resolve_pulses() + [pulse for pair in paused.values() for pulse in pair]
+        stimuli = loop.trip_stimuli(self.setting["vdd"], [(self.codes, pulses)])
+
+        before = child_seconds()
+        table = loop.run("sense_trip.sp", stimuli, self.setting["folder"], f"pause{index}", self.setting["header"],
+                         self.setting["netlist"], "trip.txt")
+        self.seconds.append((f"pause{index}", child_seconds() - before, len(pulses), False,
+                             sum(len(pair) for pair in paused.values())))
+
+        for cycles, pair in paused.items():
+            self.measure_paused(table, cycles, pair)
 
     def measure_resolve(self, table, pulses):
         vdd = self.setting["vdd"]
@@ -164,33 +197,77 @@ class Bench:
         for amplifier in range(loop.AMPLIFIERS):
             self.points["vdd"][amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
                                               for pulse, values in zip(pulses, reached)]
-        off = [abs(abs(value) - RESOLVE_MV * 1e-3) for values in reached for value in values]
-        if max(off) > RESOLVE_SLACK_MV * 1e-3:
+        if not on_target(reached):
             return
         rising = loop.resolve_times(table, pulses[0].window, [1] * loop.AMPLIFIERS, vdd)
         falling = loop.resolve_times(table, pulses[1].window, [-1] * loop.AMPLIFIERS, vdd)
         self.resolve = max(rising + falling)
+        self.resolve_times = [rising, falling]
         self.reached = reached
+
+    def measure_paused(self, table, cycles, pulses):
+        vdd = self.setting["vdd"]
+        reached = [loop.differentials(table, pulse.window, vdd) for pulse in pulses]
+        for amplifier in range(loop.AMPLIFIERS):
+            self.paused_points[cycles][amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
+                                                      for pulse, values in zip(pulses, reached)]
+        if not on_target(reached):
+            return
+        self.paused[cycles] = [loop.resolve_times(table, pulse.window, [sign] * loop.AMPLIFIERS, vdd)
+                               for pulse, sign in zip(pulses, (1, -1))]
+        self.paused_reached[cycles] = reached
 
     def trip_points(self):
         return {name: [search.value() for search in group] for name, group in self.searches.items()}
+
+
+def on_target(reached):
+    """True when every differential of a resolve pair lies within the slack of +-RESOLVE_MV."""
+    off = [abs(abs(value) - RESOLVE_MV * 1e-3) for values in reached for value in values]
+    return max(off) <= RESOLVE_SLACK_MV * 1e-3
 
 
 def residual(trips):
     return max(abs(value) for name in FOUND for value in trips[name])
 
 
-def write_detail(folder, codes, trips, reached, seconds):
+def worst_paused(paused):
+    """Longest resolve time after a pause, as (seconds, idle cycles, sign, amplifier).
+
+    paused maps idle cycles to the times of the +8 mV and the -8 mV pulse, one per amplifier.
+    """
+    found = []
+    for cycles in PAUSES:
+        pair = paused.get(cycles)
+        if pair is None or len(pair) != 2:
+            raise measure.MeasureError(f"no resolve pair after {cycles} idle cycles")
+        for sign, times in zip((1, -1), pair):
+            if len(times) != loop.AMPLIFIERS or not all(math.isfinite(time) and time > 0 for time in times):
+                raise measure.MeasureError(f"resolve times after {cycles} idle cycles, sign {sign:+d}, are incomplete: {times}")
+            found += [(time, cycles, sign, amplifier) for amplifier, time in enumerate(times)]
+    return max(found)
+
+
+def write_detail(folder, codes, trips, bench, seconds):
+    columns = ["amplifier", "code", "untrimmed_mv", "residual_vdd_mv", "residual_read_mv", "resolve_plus_mv",
+               "resolve_minus_mv", "resolve_plus_ps", "resolve_minus_ps"]
+    for cycles in PAUSES:
+        columns += [f"idle{cycles}_plus_ps", f"idle{cycles}_minus_ps", f"idle{cycles}_plus_mv", f"idle{cycles}_minus_mv"]
     with open(folder / "sa_trim_detail.txt", "w") as handle:
-        handle.write("amplifier code untrimmed_mv residual_vdd_mv residual_read_mv resolve_plus_mv resolve_minus_mv\n")
+        handle.write(" ".join(columns) + "\n")
         for amplifier in range(loop.AMPLIFIERS):
-            handle.write(f"{amplifier} {codes[amplifier]} {1e3 * trips['reset'][amplifier]:.3f} "
-                         f"{1e3 * trips['vdd'][amplifier]:.3f} {1e3 * trips['read'][amplifier]:.3f} "
-                         f"{1e3 * reached[0][amplifier]:.2f} {1e3 * reached[1][amplifier]:.2f}\n")
+            fields = [f"{amplifier} {codes[amplifier]} {1e3 * trips['reset'][amplifier]:.3f}",
+                      f"{1e3 * trips['vdd'][amplifier]:.3f} {1e3 * trips['read'][amplifier]:.3f}",
+                      f"{1e3 * bench.reached[0][amplifier]:.2f} {1e3 * bench.reached[1][amplifier]:.2f}",
+                      " ".join(f"{1e12 * times[amplifier]:.1f}" for times in bench.resolve_times)]
+            for cycles in PAUSES:
+                fields.append(" ".join(f"{1e12 * times[amplifier]:.1f}" for times in bench.paused[cycles]))
+                fields.append(" ".join(f"{1e3 * values[amplifier]:.2f}" for values in bench.paused_reached[cycles]))
+            handle.write(" ".join(fields) + "\n")
     with open(folder / "sa_trim_cpu.txt", "w") as handle:
-        handle.write("run cpu_s pulses code_change\n")
-        for name, spent, pulses, change in seconds:
-            handle.write(f"{name} {spent:.1f} {pulses} {int(change)}\n")
+        handle.write("run cpu_s pulses code_change paused\n")
+        for name, spent, pulses, change, paused in seconds:
+            handle.write(f"{name} {spent:.1f} {pulses} {int(change)} {paused}\n")
 
 
 def main():
@@ -199,7 +276,7 @@ def main():
     try:
         before = child_seconds()
         codes = calibrate(setting, root)
-        calibration = ("calibration", child_seconds() - before, 0, False)
+        calibration = ("calibration", child_seconds() - before, 0, False, 0)
         bench = Bench(setting, codes)
         for index in range(MAX_RUNS):
             if bench.finished():
@@ -207,15 +284,23 @@ def main():
             bench.run(index)
         if not bench.finished():
             raise measure.MeasureError(f"the searches were not done after {MAX_RUNS} runs")
+        for index in range(MAX_PAUSE_RUNS):
+            if bench.paused_done():
+                break
+            bench.pause_run(index)
+        if not bench.paused_done():
+            raise measure.MeasureError(f"the paused resolve pairs were not on target after {MAX_PAUSE_RUNS} runs")
         trips = bench.trip_points()
+        worst = worst_paused(bench.paused)[0]
+        write_detail(setting["folder"], codes, trips, bench, [calibration] + bench.seconds)
     except (loop.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"sa_trim: {error}", file=sys.stderr)
         return 1
 
-    write_detail(setting["folder"], codes, trips, bench.reached, [calibration] + bench.seconds)
     print(f"untrimmed_offset_mv = {1e3 * trips['reset'][0]:.3f}")
     print(f"residual_offset_mv = {1e3 * residual(trips):.3f}")
     print(f"resolve_ps = {bench.resolve * 1e12:.1f}")
+    print(f"resolve_idle_ps = {worst * 1e12:.1f}")
     return 0
 
 

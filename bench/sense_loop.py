@@ -140,11 +140,18 @@ def found_codes(table, vdd):
 
 # TRIP RUNS
 class Pulse:
-    """One sense pulse; differentials_ua[k] is amplifier k's differential current, common_ua is on every line."""
+    """One sense pulse; differentials_ua[k] is amplifier k's differential current, common_ua is on every line.
 
-    def __init__(self, differentials_ua, common_ua=0.0):
+    idle is time in seconds without sense enable ahead of the pulse's precharge, as in cycles
+    without a read.
+    """
+
+    def __init__(self, differentials_ua, common_ua=0.0, idle=0.0):
+        if idle < 0:
+            raise ValueError(f"idle time {idle} is negative")
         self.differentials_ua = list(differentials_ua)
         self.common_ua = common_ua
+        self.idle = idle
         self.window = None
 
 
@@ -152,7 +159,9 @@ def trip_stimuli(vdd, segments):
     """Sense pulses in segments of (codes of each amplifier, pulses); sets each pulse's window.
 
     The codes of a later segment change at the end of the last pulse before it, and its first
-    pulse waits for the ladders to settle.
+    pulse waits for the ladders to settle. A pulse's idle time keeps the previous pulse's cell
+    currents and precharge on, and its own currents start with its precharge, so its last
+    PRECHARGE before SAE is the same as a back-to-back pulse's.
     """
     sense = [(0.0, 0.0)]
     codes = []
@@ -163,6 +172,7 @@ def trip_stimuli(vdd, segments):
         if index:
             time += SETTLE - PRECHARGE
         for pulse in pulses:
+            time += pulse.idle
             for amplifier, differential in enumerate(pulse.differentials_ua):
                 positive, negative = line_currents(differential * 1e-6, pulse.common_ua * 1e-6)
                 currents[f"inp{amplifier}"].append((time, positive))
@@ -183,6 +193,8 @@ def trip_stimuli(vdd, segments):
 
 def sense_window(table, pulse, vdd):
     """SAE 50 % rise and fall of a pulse; SAE lags the bench's sense-enable source by sae_delay."""
+    if pulse is None:
+        raise measure.MeasureError("a pulse was never placed in the stimuli")
     time = measure.column(table, "time")
     sense = measure.column(table, "v(sae)")
     rise, fall = pulse

@@ -213,6 +213,44 @@ class StimuliTest(unittest.TestCase):
         self.assertIn("0.00000e+00 1e-06 ", positive)
         self.assertIn("6.5e-06", negative)
 
+    def test_idle_time_goes_ahead_of_its_pulse(self):
+        first, paused, after = loop.Pulse([1.0] * 4), loop.Pulse([-2.0] * 4, idle=5e-9), loop.Pulse([3.0] * 4)
+        text = loop.trip_stimuli(VDD, [([16] * 4, [first, paused, after])])
+        self.assertAlmostEqual(first.window[0], 2.4e-9, delta=1e-15)
+        self.assertAlmostEqual(paused.window[0], 10.7e-9, delta=1e-15)
+        self.assertAlmostEqual(after.window[0], 14.0e-9, delta=1e-15)
+        self.assertAlmostEqual(paused.window[0] - first.window[0], loop.SENSE + 5e-9 + loop.PRECHARGE, delta=1e-15)
+        self.assertAlmostEqual(after.window[0] - paused.window[0], loop.SENSE + loop.PRECHARGE, delta=1e-15)
+
+        # sense enable stays low through the pause
+        lines = text.splitlines()
+        source = next(line for line in lines if line.startswith("vs_sae_go "))
+        values = [float(field) for field in source[source.index("(") + 1:source.index(")")].split()]
+        time, level = np.array(values[0::2]), np.array(values[1::2])
+        rises = measure.crossings(time, level, VDD / 2, True)
+        falls = measure.crossings(time, level, VDD / 2, False)
+        self.assertEqual(len(rises), 3)
+        for found, pulse in zip(rises, (first, paused, after)):
+            self.assertAlmostEqual(found, pulse.window[0] + loop.EDGE / 2, delta=1e-15)
+        self.assertAlmostEqual(rises[1] - falls[0], 5e-9 + loop.PRECHARGE, delta=1e-15)
+
+        # the paused pulse's cell currents start with its own precharge, not with the pause
+        inn = next(line for line in lines if line.startswith("icell_inn0 "))
+        values = [float(field) for field in inn[inn.index("(") + 1:inn.index(")")].split()]
+        points = list(zip(values[0::2], values[1::2]))
+        self.assertIn((8.3e-9, 1e-6), [(round(time, 15), level) for time, level in points])
+        self.assertIn((round(8.3e-9 + loop.EDGE, 15), 0.0), [(round(time, 15), level) for time, level in points])
+        self.assertIn(f".tran 5p {after.window[1]:.4e} ", text)
+
+    def test_negative_idle_fails(self):
+        with self.assertRaises(ValueError):
+            loop.Pulse([0.0] * 4, idle=-1e-9)
+
+    def test_unplaced_pulse_fails(self):
+        vectors = sense_table([1.4e-9] * 4, [None] * 4)
+        with self.assertRaises(measure.MeasureError):
+            loop.resolve_times(vectors, loop.Pulse([0.0] * 4).window, [1] * 4, VDD)
+
     def test_differentials_at_sae(self):
         vectors = sense_table([1.4e-9] * 4, [None] * 4)
         time = vectors["time"]
