@@ -30,6 +30,7 @@ STDCELLS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.r
 PRECHARGE = 2.4e-9
 SENSE = 0.9e-9
 SETTLE = 4.5e-9
+CODE_HOLD = 1.0e-9  # after SAE_GO falls, so the last decision before a code change has ended
 TRACE_STEP = 5e-12
 DECIDED = 1e-6  # V of latch imbalance below which a sign means nothing
 
@@ -158,8 +159,8 @@ class Pulse:
 def trip_stimuli(vdd, segments):
     """Sense pulses in segments of (codes of each amplifier, pulses); sets each pulse's window.
 
-    The codes of a later segment change at the end of the last pulse before it, and its first
-    pulse waits for the ladders to settle. A pulse's idle time keeps the previous pulse's cell
+    The codes of a later segment change once the last pulse before it has ended, SAE fallen,
+    and its first pulse waits for the ladders to settle. A pulse's idle time keeps the previous pulse's cell
     currents and precharge on, and its own currents start with its precharge, so its last
     PRECHARGE before SAE is the same as a back-to-back pulse's.
     """
@@ -168,6 +169,8 @@ def trip_stimuli(vdd, segments):
     currents = {f"{side}{amplifier}": [] for amplifier in range(AMPLIFIERS) for side in ("inp", "inn")}
     time = 0.0
     for index, (segment_codes, pulses) in enumerate(segments):
+        if index:
+            time += CODE_HOLD
         codes.append((time, segment_codes))
         if index:
             time += SETTLE - PRECHARGE
@@ -179,7 +182,7 @@ def trip_stimuli(vdd, segments):
                 currents[f"inn{amplifier}"].append((time, negative))
             rise = time + PRECHARGE
             time = rise + SENSE
-            pulse.window = (rise, time + 1.0e-9)
+            pulse.window = (rise, time + CODE_HOLD)
             sense += [(rise, 0.0), (rise + EDGE, vdd), (time, vdd), (time + EDGE, 0.0)]
     lines = [f"vs_sae_go src_sae_go 0 pwl({pwl(sense)})", f"vs_pch src_pch 0 pwl({pwl(sense)})"]
     for amplifier in range(AMPLIFIERS):
@@ -187,7 +190,7 @@ def trip_stimuli(vdd, segments):
             changes = [(start, vdd * ((code[amplifier] >> bit) & 1)) for start, code in codes]
             lines.append(f"vs_code{BITS * amplifier + bit} a_code{BITS * amplifier + bit} 0 pwl({pwl(steps(changes))})")
     lines += cell_sources(currents)
-    lines.append(f".tran 5p {time + 1.0e-9:.4e} 0 50p")
+    lines.append(f".tran 5p {time + CODE_HOLD:.4e} 0 50p")
     return "\n".join(lines) + "\n"
 
 

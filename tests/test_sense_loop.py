@@ -206,7 +206,11 @@ class StimuliTest(unittest.TestCase):
         self.assertTrue(high_bit.endswith(" 1.2)"))
         self.assertAlmostEqual(first.window[0], loop.PRECHARGE)
         self.assertAlmostEqual(second.window[0] - first.window[0], loop.PRECHARGE + loop.SENSE)
-        self.assertAlmostEqual(third.window[0] - second.window[0], loop.SETTLE + loop.SENSE)
+        self.assertAlmostEqual(third.window[0] - second.window[0], loop.SETTLE + loop.SENSE + loop.CODE_HOLD)
+        # the code changes once the second pulse's window has closed, not when SAE_GO falls
+        change = float(low_bit.split("(")[1].split()[2])
+        self.assertAlmostEqual(change, second.window[1], delta=1e-15)
+        self.assertGreater(change, second.window[0] + loop.SENSE)
         negative = next(line for line in lines if line.startswith("icell_inn0 "))
         positive = next(line for line in lines if line.startswith("icell_inp1 "))
         self.assertIn("0.00000e+00 1e-06 ", negative)
