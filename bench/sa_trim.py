@@ -33,6 +33,9 @@ MAX_PAUSE_RUNS = 3
 RESOLVE_MV = 8.0
 RESOLVE_SLACK_MV = 1.0  # a resolve pulse further off its target is repeated in the next run
 PAUSES = (1, 4)  # idle cycles of loop.PERIOD ahead of a paused resolve pair
+# The pause run costs a fifth of a sample's CPU, so it is made only at the corners of the
+# resolve_after_idle row.
+PAUSE_CORNERS = ("ss_cold",)
 
 
 def environment():
@@ -42,6 +45,7 @@ def environment():
             "netlist": os.environ["SIGNOFF_NETLIST"],
             "folder": Path(os.environ["SIGNOFF_DIR"]),
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
         }
     except KeyError as missing:
         raise SystemExit(f"sa_trim: {missing} is not set")
@@ -248,10 +252,11 @@ def worst_paused(paused):
     return max(found)
 
 
-def write_detail(folder, codes, trips, bench, seconds):
+def write_detail(folder, codes, trips, bench, seconds, paused=True):
     columns = ["amplifier", "code", "untrimmed_mv", "residual_vdd_mv", "residual_read_mv", "resolve_plus_mv",
                "resolve_minus_mv", "resolve_plus_ps", "resolve_minus_ps"]
-    for cycles in PAUSES:
+    pauses = PAUSES if paused else ()
+    for cycles in pauses:
         columns += [f"idle{cycles}_plus_ps", f"idle{cycles}_minus_ps", f"idle{cycles}_plus_mv", f"idle{cycles}_minus_mv"]
     with open(folder / "sa_trim_detail.txt", "w") as handle:
         handle.write(" ".join(columns) + "\n")
@@ -260,7 +265,7 @@ def write_detail(folder, codes, trips, bench, seconds):
                       f"{1e3 * trips['vdd'][amplifier]:.3f} {1e3 * trips['read'][amplifier]:.3f}",
                       f"{1e3 * bench.reached[0][amplifier]:.2f} {1e3 * bench.reached[1][amplifier]:.2f}",
                       " ".join(f"{1e12 * times[amplifier]:.1f}" for times in bench.resolve_times)]
-            for cycles in PAUSES:
+            for cycles in pauses:
                 fields.append(" ".join(f"{1e12 * times[amplifier]:.1f}" for times in bench.paused[cycles]))
                 fields.append(" ".join(f"{1e3 * values[amplifier]:.2f}" for values in bench.paused_reached[cycles]))
             handle.write(" ".join(fields) + "\n")
@@ -284,15 +289,16 @@ def main():
             bench.run(index)
         if not bench.finished():
             raise measure.MeasureError(f"the searches were not done after {MAX_RUNS} runs")
-        for index in range(MAX_PAUSE_RUNS):
+        paused = setting["corner"] in PAUSE_CORNERS
+        for index in range(MAX_PAUSE_RUNS if paused else 0):
             if bench.paused_done():
                 break
             bench.pause_run(index)
-        if not bench.paused_done():
+        if paused and not bench.paused_done():
             raise measure.MeasureError(f"the paused resolve pairs were not on target after {MAX_PAUSE_RUNS} runs")
         trips = bench.trip_points()
-        worst = worst_paused(bench.paused)[0]
-        write_detail(setting["folder"], codes, trips, bench, [calibration] + bench.seconds)
+        worst = worst_paused(bench.paused)[0] if paused else None
+        write_detail(setting["folder"], codes, trips, bench, [calibration] + bench.seconds, paused)
     except (loop.SimulationError, measure.MeasureError, ValueError, OSError) as error:
         print(f"sa_trim: {error}", file=sys.stderr)
         return 1
@@ -300,7 +306,8 @@ def main():
     print(f"untrimmed_offset_mv = {1e3 * trips['reset'][0]:.3f}")
     print(f"residual_offset_mv = {1e3 * residual(trips):.3f}")
     print(f"resolve_ps = {bench.resolve * 1e12:.1f}")
-    print(f"resolve_idle_ps = {worst * 1e12:.1f}")
+    if paused:
+        print(f"resolve_idle_ps = {worst * 1e12:.1f}")
     return 0
 
 

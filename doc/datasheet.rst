@@ -7,8 +7,8 @@ each of its four sense amplifiers. It runs from 1.08 to 1.32 V over -20 to 85 C 
 clock. Every sense amplifier cancels its own offset at start-up, through an auxiliary input pair
 set by a 5-bit rppd trim ladder, so the macro reads on a bitline split of 57 to 84 mV.
 
-Unless a line says otherwise, every figure below comes from the CI run of commit e69e760
-(``bash .ci/run`` on a clean clone, 2026-12-26). The sense amplifier in those
+Unless a line says otherwise, every figure below comes from the CI run of commit d85e61a
+(``bash .ci/run`` on a clean clone, 2026-12-27). The sense amplifier in those
 runs is the drawn block's extracted netlist (Magic, capacitance only), every other block is a
 schematic with estimated wire loads, and the calibrator runs as RTL in d_cosim. Figures marked
 model come from the macro model in Icarus, and figures marked estimate from a method that the
@@ -97,50 +97,50 @@ parameters, taken from block runs of the model bench.
      - Split at SAE, smallest (mV)
      - DOUT rise, fall (ps)
    * - tt, 1.2 V, 27 C
-     - 1.232
-     - 1.233
-     - 1.234
-     - 0.07
+     - 1.184
+     - 1.187
+     - 1.185
+     - 0.15
      - 573
      - 206
      - 70.9
      - 162, 216
    * - ss, 1.08 V, -20 C
-     - 2.011
-     - 2.009
-     - 2.031
-     - 1.07
+     - 1.933
+     - 1.929
+     - 1.946
+     - 0.89
      - 950
      - 343
      - 83.9
-     - 254, 343
+     - 253, 341
    * - ff, 1.32 V, 85 C
-     - 0.876
-     - 0.874
-     - 0.878
-     - 0.47
+     - 0.844
+     - 0.843
+     - 0.848
+     - 0.57
      - 407
      - 148
-     - 57.0
-     - 119, 156
+     - 57.1
+     - 118, 157
    * - sf, 1.08 V, 85 C
-     - 1.567
-     - 1.566
-     - 1.569
-     - 0.22
+     - 1.511
+     - 1.509
+     - 1.512
+     - 0.20
      - 724
      - 263
      - 57.0
-     - 209, 277
+     - 208, 277
    * - fs, 1.08 V, 85 C
-     - 1.580
-     - 1.575
-     - 1.584
-     - 0.59
+     - 1.518
+     - 1.511
+     - 1.519
+     - 0.57
      - 742
      - 257
-     - 64.1
-     - 208, 276
+     - 64.0
+     - 207, 276
 
 The split is the smallest data-line split at SAE over macro_read's reads, and DOUT rise and fall
 run from the winning sense-amplifier output at 50 % to DOUT within 10 % of its rail.
@@ -162,25 +162,25 @@ Power
      - sf_hot
      - fs_hot
    * - Continuous reads at 200 MHz, DOUT toggling, VDD and VREF (uW)
-     - 441.1
-     - 349.5
-     - 566.7
-     - 360.2
-     - 367.8
+     - 430.3
+     - 339.6
+     - 555.2
+     - 350.0
+     - 359.5
    * - Standby, SLEEP high and CLK stopped low (uA)
-     - 0.70
-     - 0.92
-     - 3.38
-     - 1.11
-     - 1.43
+     - 0.66
+     - 0.88
+     - 3.35
+     - 1.07
+     - 1.38
 
 The calibrator draws no supply current in d_cosim, so its power comes from the routed calibrator
 (``make flow``, OpenROAD at the typical Liberty) with the activity of the logic bench in
-continuous reads after READY: 15.7 uW, so the macro draws 456.8 uW in continuous reads at tt
+continuous reads after READY: 15.7 uW, so the macro draws 446.0 uW in continuous reads at tt
 against the specification's 500 uW. The latch of the clock gate makes 8.7 uW of the 15.7, of
 which OpenSTA adds 5.66 uW by counting two of the Liberty's internal-power groups. The clock net
 into the calibrator, about 17 fF, is charged by the chip's clock driver and is not counted. Read
-power is specified at tt; at ff_hot it is 566.7 uW before the calibrator.
+power is specified at tt; at ff_hot it is 555.2 uW before the calibrator.
 
 Standby is averaged over three periods from one period after SLEEP is registered, while the
 ladders still carry part of their charge, so it reads above the leakage alone. It misses the
@@ -219,44 +219,45 @@ is taken between codes 15 and 16, both from sa_range on the extracted amplifier 
      - Untrimmed sigma, 64 amplifiers (mV)
      - Noise, estimate (uV)
    * - tt
-     - 36.69
-     - 2.71
-     - -3.51
-     - 7.51
-     - 966
+     - 36.45
+     - 2.78
+     - -4.50
+     - 8.98
+     - 1090
    * - ss_cold
-     - 38.87
-     - 2.89
-     - -2.97
-     - 6.73
-     - 791
+     - 38.41
+     - 2.92
+     - -3.50
+     - 7.77
+     - 875
    * - ff_hot
-     - 35.41
-     - 2.58
-     - -4.16
-     - 10.38
-     - 1190
+     - 35.54
+     - 2.69
+     - -5.69
+     - 11.61
+     - 1371
    * - sf_hot
-     - 39.53
-     - 2.81
-     - -3.58
-     - 8.28
-     - 1089
+     - 39.63
+     - 2.89
+     - -4.42
+     - 9.77
+     - 1234
    * - fs_hot
-     - 41.58
-     - 2.97
-     - -3.63
-     - 8.35
-     - 1056
+     - 41.53
+     - 3.04
+     - -4.64
+     - 9.76
+     - 1207
 
 The untrimmed sigma is over the four amplifiers of each of the 16 mismatch samples of sa_trim.
 The trim step misses its 2.5 mV stretch target at every corner.
 
 The noise is the input-referred noise of one decision, an estimate: ngspice's devices are silent in
 transient and it has no periodic noise analysis, so sa_noise runs .noise on the preamplifier held
-halfway through its integration, integrates the density over the window (sinc squared, 105 to
-261 ps), and adds the kT/C that the drains and the two 35 fF data lines keep when they are
-released. The PMOS switches of the trim ladder's trees make 57 % of the preamplifier's part at tt.
+halfway through its integration, integrates the density over the window from SAE to the latch's
+start (sinc squared, 73 to 188 ps), and adds the kT/C that the drains and the two 35 fF data
+lines keep when they are released. In the CI run of commit e69e760 the PMOS switches of the trim
+ladder's trees made 57 % of the preamplifier's noise power at 100 MHz at tt.
 
 Residual offset and resolve time over the mismatch run, calibrated through the calibrator itself
 (sa_trim, 16 samples of four amplifiers a corner; the residual is the largest of a sample's
@@ -270,39 +271,41 @@ amplifiers, at VDD and at the read common mode):
      - Residual, mean (mV)
      - Residual, sigma (mV)
    * - tt
-     - 2.64
-     - 1.48
-     - 0.46
+     - 2.20
+     - 1.49
+     - 0.33
    * - ss_cold
      - 2.61
-     - 1.78
-     - 0.47
+     - 1.42
+     - 0.65
    * - ff_hot
-     - 1.90
-     - 1.41
+     - 2.53
+     - 1.50
      - 0.42
    * - sf_hot
-     - 2.79
-     - 1.54
-     - 0.60
+     - 2.61
+     - 1.58
+     - 0.49
    * - fs_hot
-     - 2.95
-     - 1.53
-     - 0.75
+     - 2.32
+     - 1.65
+     - 0.46
 
-A calibrated amplifier resolves +-8 mV to full swing, into dout_latch, within 592.7 ps of SAE
-(sample 13) at ss_cold, against the specification's 600 ps. The 16 samples there have a mean of
-583.7 ps and a sigma of 5.6 ps, so the mean plus three sigma lies at 600.5 ps and draws beyond
-these samples are expected to miss the limit. At tt the worst is 334.1 ps and at ff_hot 235.3 ps.
+A calibrated amplifier resolves +-8 mV to full swing, into dout_latch, within 504.2 ps of SAE
+(sample 6) at ss_cold, against the specification's 600 ps. The 16 samples there have a mean of
+497.8 ps and a sigma of 4.8 ps, so the mean plus three sigma lies at 512 ps. The first read after
+one idle cycle, as after READY, and after four cycles with CE low takes at most 506.3 ps. Between
+decisions the latch's common source sits at VDD, so a decision does not depend on the cycles
+before it. At tt the worst is 284.9 ps and at ff_hot 200.6 ps.
 
 .. image:: residual_offset.png
 
 The model calibrates with the trip points of its corner and with Gaussian noise of the estimate
 above on every decision. Over 1,000 amplifiers a corner, drawn from the mean and sigma of the
-sa_trim amplifiers (``make yield``, model), 99.8 % (ff_hot, sf_hot) to 100 % (ss_cold, fs_hot)
-end within 4 mV and the worst ends at 4.10 mV. None of those beyond 4 mV sits at code 0 or 31,
-so the noise sets them. Codes 0 and 31 reach 3.61 sigma from the mean offset at ff_hot and 5.00
-to 6.03 sigma elsewhere (Yield by the model).
+sa_trim amplifiers (``make yield``, model), 99.2 % (ff_hot) to 100 % (tt, ss_cold) end within
+4 mV and the worst ends at 5.03 mV (fs_hot). None of those beyond 4 mV sits at code 0 or 31, so
+the noise sets them. Codes 0 and 31 reach 3.29 sigma from the mean offset at ff_hot and 4.28 to
+5.15 sigma elsewhere (Yield by the model).
 
 .. image:: trim_transfer.png
 

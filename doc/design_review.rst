@@ -9,8 +9,8 @@ was reviewed once more by a reviewer who had only the requirements and the plan 
 The segmented trim DAC that replaced the plan's two 5-bit trees was reviewed the same way, with
 the requirements, the plan and the changed schematic (cases 23 and 24). The plan for the model,
 the calibrator's bench and flow and the last two faults was reviewed before they were built, by a
-reviewer who had the requirements, the plan and the built design (cases M1 to M5), and the
-review of the landing added M6.
+reviewer who had the requirements, the plan and the built design (cases M1 to M5), the
+review of the landing added M6, and a run of the whole sense path at ss_cold added M7.
 The table keeps each case, its severity, what the design does about it and the test or run that
 covers it.
 
@@ -111,20 +111,21 @@ covers it.
        latch decides, so the latch's offset reaches the input undivided: untrimmed sigma 28.7 to
        38.3 mV, residual up to 119.75 mV.
      - serious
-     - The preamplifier integrates on its drains, and a latch isolated from the drains decides
-       once they have fallen 0.15 to 0.22 V (gain 1.4 to 2.5 in hand runs). The untrimmed sigma
-       is 6.73 (ss_cold) to 10.38 mV (ff_hot) over the 64 amplifiers a corner (CI run of commit
-       893ade6), still over the plan's 7 mV at four corners; the residual is met.
+     - The preamplifier integrates on its drains, and the latch starts once they have fallen 0.2
+       to 0.25 V. The untrimmed sigma is 7.77 (ss_cold) to 11.61 mV (ff_hot) over the 64
+       amplifiers a corner (CI run of commit d85e61a), over the plan's 7 mV at every corner; the
+       residual is met.
      - sa_range prints ``preamp_gain`` at every corner; sa_trim prints ``untrimmed_offset_mv``
        (the untrimmed_offset_sigma row) and ``residual_offset_mv``
    * - 14
      - The integrating gain is (gm/Id)(dVcm)(I0/(I0 + Ic)), and a latch enabled by a PMOS
        threshold fires 0.45 to 0.5 V down at fs_hot, after the main pair has left saturation.
      - serious
-     - A replica of the tail current on a small node fires the latch at a fall set by the current
-       and capacitance ratio and half of VDD, not by a threshold. Not met at fs_hot: the main-pair
-       margin at fire is -42.8 mV there, and the gain at fire 1.41 (fs_hot) to 2.54 (ss_cold)
-       against at least 2 (CI run of commit 893ade6) (Design failures, Sense amplifier, second design).
+     - A replica of the tail current on a small node starts the latch at a fall set by the
+       current and capacitance ratio and half of VDD, not by a threshold. The main-pair margin at
+       the latch's start is 53.1 mV (fs_hot) to 167.4 mV, but the gain there is 0.90 (ff_hot) to
+       1.53 (ss_cold) against at least 2 (CI run of commit d85e61a) (Design failures, Sense
+       amplifier, second design).
      - sa_range prints ``main_margin_mv`` and ``aux_margin_mv`` at the decision at codes 0, 15
        and 31, at five corners and in ``make crossings``
    * - 15
@@ -147,8 +148,8 @@ covers it.
        VBN sags and the tail current falls at ss_cold.
      - serious
      - Series switches under the tail sources, whose gates stay on VBN. VBN no longer sags, but
-       it rises at SAE: the tail current 100 ps after SAE is 123.4 to 150 % of settled against
-       within 5 % (CI run of commit 893ade6) (Design failures, Sense amplifier, second design); not mended yet.
+       it rises at SAE: the tail current 100 ps after SAE is 119.4 to 151.4 % of settled against
+       within 5 % (CI run of commit d85e61a) (Design failures, Sense amplifier, second design); not mended yet.
      - sa_range prints ``tail_current_pct`` 100 ps after SAE with four amplifiers on one
        sa_bias; resolve_time
    * - 18
@@ -256,6 +257,12 @@ covers it.
        with the kT/C of the drains and data lines: 0.79 to 1.19 mV. The model adds a seeded
        Gaussian of that sigma to every decision.
      - sa_noise at five corners (sense_noise, printed); model_trim and ``make yield``
+   * - M7
+     - At ss_cold a read after idle cycles resolved 5 ps past 600 ps, because the latch tail
+       floated to a level set by the pause.
+     - moderate
+     - The cross pair's sources sit on sharp2, at VDD between decisions.
+     - sa_trim, resolve_after_idle
    * - R1
      - Reset released with SLEEP high: the ladders and bias are off, DOUT holds its old value and
        the search stores codes 0 or 31, yet READY rises.

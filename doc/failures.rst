@@ -149,6 +149,54 @@ at code 16, unless a note names a bench.
   stage in sae_delay took 70 ps off: 578 and 587 ps in samples 1 and 2 at ss_cold (``signoff
   sim``). This is the second recorded attempt on resolve_time; the first cut printed 1086.7 ps.
 
+- **Resolve time after a pause at ss_cold.** A run of the whole sense path at ss_cold (one
+  mismatch draw, codes 18, 12, 17 and 12 after READY, +8 mV on floating data lines) resolved
+  amplifier 1 in 604.7 ps in the first read after READY and in 604.9 ps after four cycles with CE
+  low, against 599.3 ps back to back. The latch tail (lat_tail, under the NMOS cross pair) was
+  never reset. It floated up through the pair while the latch nodes were held at VDD, to 713 mV
+  at SAE in back-to-back reads, 738 mV after one idle cycle and 763 mV after four, and TRIMP,
+  TRIMN and VBN relaxed by about 3 mV in a pause. The calibration fires SAE in every cycle, so it
+  trims each amplifier for the back-to-back state, and sa_trim timed only pulses that follow
+  other pulses, so its 16 samples (592.7 ps at worst) never showed the pause. sa_trim now also
+  times +-8 mV after one and after four idle cycles, under the resolve_after_idle row.
+  On the amplifier as it was, the new figure reached 599.4 ps in CI's draw (sample 12,
+  amplifier 0 after four idle cycles, 592.6 ps back to back) and 594.8 and 600.1 ps in two more
+  draws of 16 samples outside CI (``signoff sim`` with ``--seed 2`` and ``--seed 3``). Four idle
+  cycles set the worst in 44 of the 48 samples. The same runs showed that a trip run changed a
+  segment's codes when SAE_GO fell, 140 ps after SAE at ss_cold, while its last pulse was still
+  deciding, which moved a resolve time there by up to 12 ps; the codes now change once that
+  pulse's window has closed.
+  Tried first, on copies of the extracted netlist alone at ss_cold (a deck like
+  sense_amp_resolve, SAE pulses 5 ns apart and then after a 15 ns pause; 550.9 ps as drawn):
+
+  - Latch tail switches of 0.5u/0.13u to 1.5u/0.5u in place of 3u/0.13u: 562 to 615 ps. lat_tail
+    starts near 1 V after a long pause, and a weaker switch only brings it down later.
+  - Replica tail at 10 to 22 units: fire came 15 ps later to 10 ps sooner and the time moved by
+    13 ps at most. The three inverters of the fire chain set the window, not the replica.
+  - lat_tail precharged to VDD while SAE is low (the run of the whole sense path): the history
+    went out, but every amplifier slowed, to 590.7 to 616.7 ps.
+
+  The cross pair's common source is now sharp2, the output of the inverter that stops the tails.
+  Between decisions sharp2 sits at VDD, so the pair carries no current and no latch node depends
+  on the cycles before. When sharp2 falls, its NMOS (3 um, from 1.5) is the latch tail, one
+  stage before fire, and the latch starts while the isolation switches still join it to the
+  drains. Alone this gave 478 ps, and with sharp1's PMOS at 2 um (from 1) 451 ps; the first
+  pulse, back-to-back pulses and the pulse after the pause agree within 1 ps. Isolation
+  switches of 2 um took 12 ps more off, but the wider switch runs into the latch reset's gate
+  pad in the layout, so they stay at 1 um. Tails of 1.5 and 2 times raised the gain at the
+  latch's start at ss_cold (1.77 to 2.12 and 2.46) but little at tt (1.44 to 1.62 and 1.76) and
+  left the time where it was, so they stay too. Drawn and extracted, the block alone resolves
+  in 460.0 ps at ss_cold, 262.4 ps at tt and 195.9 ps at ff_hot (``signoff run
+  signoff/sense_amp.toml``), and sa_trim's 16 samples at ss_cold in 489.4 to 504.2 ps back to
+  back and 491.9 to 506.3 ps after a pause (CI run of commit d85e61a). The latch starts after
+  less integration: the preamplifier gain there is 0.90 (ff_hot) to 1.53 (ss_cold), the
+  untrimmed sigma over the 64 amplifiers rose to 7.77 mV at ss_cold and 11.61 mV at ff_hot (from
+  6.73 and 10.38 mV), and the noise estimate to 0.87 to 1.37 mV (from 0.79 to 1.19 mV). The
+  residual stays under 2.7 mV, but the model's calibration of model_trim leaves 3.39 mV at ff_hot
+  (from 2.65 mV), the auxiliary-tail fault leaves only 4.13 mV there, and ``make yield`` puts
+  99.2 % of the model's amplifiers within 4 mV at ff_hot (from 99.8 %). This is the third
+  recorded attempt on resolve_time.
+
 - **Trim range short on the drawn amplifier.** With the extracted layout in the benches,
   sa_range printed a code-16 offset of -4.9 to -8.1 mV over the corners against about -1.3 mV
   for the schematic, and the trim range fell to 28.1 mV at tt, the short side of a range centred
@@ -378,6 +426,14 @@ Tools and flow
   not the kit's standard cells, so the sense-path decks include the kit's cell netlist
   themselves.
 
+- **CI over 60 minutes with the pause run.** The CI run of commit d85e61a passed but took
+  3,805 s on this machine. The pause run that times the reads after idle cycles cost 36 CPU
+  minutes over sa_trim's 80 samples (27 s a sample), and the whole run 479 CPU minutes. A trip
+  run and a calibration of the same sample took 30 and 88 to 93 s of CPU, alone on the machine,
+  with either the present or the earlier amplifier, so the amplifier itself costs no more than
+  before, and the calibration took 51 to 67 s a sample in the CI run of commit e69e760 (48
+  minutes) on the machine of that day. The pause run is now made only at ss_cold, the corner of
+  the resolve_after_idle row.
 
 Model, logic and flow
 ---------------------

@@ -3,7 +3,7 @@ Yield by the model
 
 We calibrated 1,000 amplifiers a corner with the macro model and its committed parameter
 tables (``make yield``). The untrimmed offsets are drawn from a normal distribution with the
-mean and sigma of the sa_trim amplifiers of the CI run of commit e69e760, and every decision of the
+mean and sigma of the sa_trim amplifiers of the CI run of commit d85e61a, and every decision of the
 calibration carries the table's Gaussian input noise. The reach in sigmas is the distance
 from the mean offset to the nearer of the two untrimmed offsets that codes 0 and 31 cancel,
 over the sigma, and an amplifier beyond 4 mV counts as saturated where its code is 0 or 31.
@@ -24,51 +24,51 @@ These figures come from the model.
      - Worst residual (mV)
    * - tt
      - 64
-     - -1.71
-     - 7.51
-     - 966
-     - 36.7
-     - 5.12
-     - 99.9
-     - 1, 0
-     - 4.08
+     - -2.53
+     - 8.98
+     - 1090
+     - 36.5
+     - 4.28
+     - 100.0
+     - 0, 0
+     - 3.82
    * - ss_cold
      - 64
-     - -1.26
-     - 6.73
-     - 791
-     - 38.9
-     - 6.03
+     - -1.90
+     - 7.77
+     - 875
+     - 38.4
+     - 5.15
      - 100.0
      - 0, 0
-     - 3.36
+     - 3.52
    * - ff_hot
      - 64
-     - -2.08
-     - 10.38
-     - 1190
-     - 35.4
-     - 3.61
-     - 99.8
-     - 2, 0
-     - 4.09
+     - -3.01
+     - 11.61
+     - 1371
+     - 35.5
+     - 3.29
+     - 99.2
+     - 8, 0
+     - 4.80
    * - sf_hot
      - 64
-     - -1.74
-     - 8.28
-     - 1089
-     - 39.5
-     - 5.00
-     - 99.8
-     - 2, 0
-     - 4.10
+     - -2.28
+     - 9.77
+     - 1234
+     - 39.6
+     - 4.28
+     - 99.4
+     - 6, 0
+     - 4.49
    * - fs_hot
      - 64
-     - -1.70
-     - 8.35
-     - 1056
-     - 41.6
-     - 5.22
-     - 100.0
-     - 0, 0
-     - 3.68
+     - -2.43
+     - 9.76
+     - 1207
+     - 41.5
+     - 4.48
+     - 99.8
+     - 2, 0
+     - 5.03

@@ -207,5 +207,24 @@ class PausedPairTest(unittest.TestCase):
                 measure.load_table(path)
 
 
+class CornerTest(unittest.TestCase):
+    SETTING = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.08"}
+
+    def test_corner_is_read(self):
+        with mock.patch.dict("os.environ", dict(self.SETTING, SIGNOFF_CORNER="ss_cold"), clear=True):
+            self.assertEqual(sa_trim.environment()["corner"], "ss_cold")
+
+    def test_missing_corner_fails(self):
+        with mock.patch.dict("os.environ", self.SETTING, clear=True):
+            with self.assertRaises(SystemExit):
+                sa_trim.environment()
+
+    def test_pauses_run_at_the_corners_of_their_row(self):
+        import tomllib
+        config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "ophel_macro.toml").read_text())
+        row = next(spec for spec in config["spec"] if spec["name"] == "resolve_after_idle")
+        self.assertEqual(set(row["corners"]), set(sa_trim.PAUSE_CORNERS))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -93,79 +93,83 @@ input.
 
 ## Results
 
-Every figure below comes from the CI run of commit e69e760 (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-26, 2,888 s, SIGNOFF PASS for signoff/ophel_macro.toml and for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the
+Every figure below comes from the CI run of commit d85e61a (`bash .ci/run` on a clean clone with an empty HOME, 2026-12-27, SIGNOFF PASS for signoff/ophel_macro.toml and for signoff/sense_amp.toml), unless a line names another run. Every bench simulates the
 drawn sense amplifier's extracted netlist (Magic, capacitance only); every other block is a
 schematic, and the calibrator runs in d_cosim. Figures named model come from the macro model in
 Icarus, and the noise is an estimate.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| read_access | 2.5 ns max | 2.01 ns (1.23 ns at tt, 0.88 ns at ff_hot) | ss_cold | macro_read |
+| read_access | 2.5 ns max | 1.93 ns (1.18 ns at tt, 0.84 ns at ff_hot) | ss_cold | macro_read |
 | calibration_cycles | 40 max | 16 cycles | five corners | macro_read |
 | function_corners | 100 % | 100 % of 72 bits a corner | five corners | macro_read |
-| read_power | 500 uW max | 441.1 uW (calibrator not counted) | tt | macro_read |
-| residual_offset | 4 mV max | 2.95 mV (fs_hot sample 12); worst a corner 2.64 (tt), 2.61 (ss_cold), 1.90 (ff_hot), 2.79 (sf_hot) | 80 samples | sa_trim |
-| resolve_time | 600 ps max | 592.7 ps (sample 13); the 16 samples have a mean of 583.7 ps and a sigma of 5.6 ps | ss_cold | sa_trim |
-| trim_range | 30 mV min | 35.41 mV (41.58 mV at fs_hot) | ff_hot | sa_range |
+| read_power | 500 uW max | 430.3 uW (calibrator not counted) | tt | macro_read |
+| residual_offset | 4 mV max | 2.61 mV (ss_cold sample 13); worst a corner 2.20 (tt), 2.53 (ff_hot), 2.61 (sf_hot), 2.32 (fs_hot) | 80 samples | sa_trim |
+| resolve_time | 600 ps max | 504.2 ps (sample 6); the 16 samples have a mean of 497.8 ps and a sigma of 4.8 ps | ss_cold | sa_trim |
+| resolve_after_idle (project) | 600 ps max | 506.3 ps (sample 6), the first read after one or four idle cycles; mean 498.9 ps, sigma 4.7 ps | ss_cold | sa_trim |
+| trim_range | 30 mV min | 35.54 mV (41.53 mV at fs_hot) | ff_hot | sa_range |
 | read_snm | 120 mV min | 242.8 mV | fs_hot | bitcell_snm |
 | function_typical | 512 bits | 512 bits | tt | macro_checkerboard |
-| model_agreement | 15 % max | 1.07 % (0.07 % at tt), model 2.031 ns against 2.009 ns | ss_cold | model |
+| model_agreement | 15 % max | 0.89 % (0.15 % at tt), model 1.946 ns against 1.929 ns | ss_cold | model |
 | logic_bench | 0 | 0 failed of 54 checks | RTL around the model of tt | logic |
 | logic_reset | 0 | 0 unknown outputs, SLEEP at 0 and at 1 | RTL around the model of tt | logic |
 | flow_violations | 0 | 0 | routed calibrator | flow |
 | flow_setup_slack | 0 ns min | 0.839 ns (slow), 1.520 ns (fast) | 5 % derate | flow |
 | flow_hold_slack | 0 ns min | 0.122 ns (fast), 0.291 ns (slow) | 5 % derate | flow |
 | model_committed_table (project) | 15 % max | 1.07 %, the committed tables | ss_cold | model |
-| model_trim_range (project) | 30 mV min | 35.41 mV (model) | ff_hot | model_trim |
-| model_trim_residual (project) | 4 mV max | 2.65 mV (model, noisy decisions; 1.36 mV at fs_hot) | ff_hot | model_trim |
+| model_trim_range (project) | 30 mV min | 35.53 mV (model) | ff_hot | model_trim |
+| model_trim_residual (project) | 4 mV max | 3.39 mV (model, noisy decisions; 1.41 mV at sf_hot) | ff_hot | model_trim |
 | calibrator_read_power (project) | 20 uW max | 15.7 uW after READY, routed, at tt | tt | flow |
-| read power with the calibrator (project goal) | 500 uW max | 456.8 uW | tt | macro_read and flow |
+| read power with the calibrator (project goal) | 500 uW max | 446.0 uW | tt | macro_read and flow |
 | mismatch_read_snm, mismatch_write_margin (project rows) | 10 mV min | 211.4 mV, 346.7 mV | 16 samples a corner | bitcell_mismatch |
-| untrimmed_offset_sigma (printed) | none | 8.94 mV (ss_cold) to 10.19 mV (fs_hot), 9.08 mV at tt, amplifier 0 of 16 samples; over all 64 amplifiers a corner 6.73 (ss_cold) to 10.38 mV (ff_hot), against the 7 mV of the plan | 16 samples a corner | sa_trim |
-| sense_noise (project, printed) | none | 0.79 mV (ss_cold) to 1.19 mV (ff_hot), 0.97 mV at tt, an estimate | five corners | sa_noise |
-| trim_step (stretch) | 2.5 mV max | 2.58 mV (ff_hot) to 2.97 mV (fs_hot), 2.71 mV at tt; unmet | five corners | sa_range |
-| standby_leakage (stretch) | 0.5 uA max | 3.38 uA (0.70 uA at tt); unmet | ff_hot | macro_read |
+| untrimmed_offset_sigma (printed) | none | 8.04 mV (ss_cold) to 9.51 mV (ff_hot), 8.54 mV at tt, amplifier 0 of 16 samples; over all 64 amplifiers a corner 7.77 (ss_cold) to 11.61 mV (ff_hot), against the 7 mV of the plan | 16 samples a corner | sa_trim |
+| sense_noise (project, printed) | none | 0.87 mV (ss_cold) to 1.37 mV (ff_hot), 1.09 mV at tt, an estimate | five corners | sa_noise |
+| trim_step (stretch) | 2.5 mV max | 2.69 mV (ff_hot) to 3.04 mV (fs_hot), 2.78 mV at tt; unmet | five corners | sa_range |
+| standby_leakage (stretch) | 0.5 uA max | 3.35 uA (0.66 uA at tt); unmet | ff_hot | macro_read |
 
-resolve_time is met by 7.3 ps, under the 10 % of margin aimed at: the mean plus three sigma of
-its 16 samples lies at 600.5 ps, so mismatch draws beyond them are expected to miss it.
-model_trim_residual is met with 34 % to spare, but the model's yield run shows the noise at
-work (below).
+resolve_time and resolve_after_idle are met with 16 % to spare, and the mean plus three sigma of
+their 16 samples lies at 512 ps, under the 540 ps aimed at for draws beyond them. On every
+amplifier the reads after one and after four idle cycles come within 5.5 ps of the back-to-back
+reads, each pulse landing within 1 mV of its +-8 mV target. Hand runs of the extracted block
+alone, with equal inputs, put the first pulse, back-to-back pulses and a pulse after a 15 ns
+pause within 1 ps of each other (Design failures, Sense amplifier, second design). model_trim_residual is met with 15 % to spare, and the model's yield
+run shows the noise at work (below).
 
 The same run prints, beside the rows: a data-line split at SAE of 57.0 mV (ff_hot, sf_hot) to
 83.9 mV (ss_cold) and a kickback at SAE of 0 % at every corner (macro_read); a code-16 offset of
--2.97 mV (ss_cold) to -4.16 mV (ff_hot); a preamplifier gain at fire of 1.41 (fs_hot) to 2.56
-(ss_cold), under the 2 of the plan at fs_hot, ff_hot, sf_hot and tt; a main-pair saturation
-margin at fire of -42.8 mV at fs_hot, where the main pair has just left saturation, and 7.2 to
-73.5 mV elsewhere; an auxiliary-pair margin of 65.0 mV (fs_hot) to 357.5 mV (ff_hot); and a tail
-current 100 ps after SAE of 123.4 to 150 % of settled, against within 5 % in the plan
-(sa_range). The rows those items of the plan serve are met; Design failures, Sense amplifier,
-second design, has them. The routed calibrator takes 3,063 um2 and draws 15.7 uW after READY,
+-3.50 mV (ss_cold) to -5.69 mV (ff_hot); a preamplifier gain at the latch's start (sharp2 falling
+through half the supply) of 0.90 (ff_hot) to 1.53 (ss_cold), under the 2 of the plan at every
+corner; main-pair and auxiliary-pair saturation margins there of 53.1 mV (fs_hot) to 167.4 mV
+(ss_cold) and 200.5 mV (fs_hot) to 457.9 mV (ff_hot); and a tail current 100 ps after SAE of
+119.4 to 151.4 % of settled, against within 5 % in the plan (sa_range). The rows those items of
+the plan serve are met; Design failures, Sense amplifier, second design, has them. The routed
+calibrator takes 3,063 um2 and draws 15.7 uW after READY,
 8.7 uW of it in the clock gate's latch, against 5 uW in the plan's budget (Design failures,
-Model, logic and flow). The forced-offset calibrations of `make test` ended at codes 2 and 29
-(tt), 0 and 31 (ss_cold) and 5 and 25 (ff_hot).
+Model, logic and flow). The forced-offset calibrations of `make test` ended at codes 2 and 28
+(tt), 0 and 31 (ss_cold) and 6 and 25 (ff_hot).
 
 The four planted faults were caught in the same run. fault_trim_reversed printed trim ranges of
--46.1 to -41.2 mV (sa_range). fault_aux_tail_ratio, the auxiliary tail at one finger of three in
-the layout script and the schematic, took the trim range to 25.5 (ff_hot) to 30.1 mV (fs_hot),
-under 30 mV at four corners (sa_range), and left the model's calibration residuals of 4.52 mV
-(ff_hot) and 4.07 mV (tt) (model_trim). fault_logic, the decision of amplifier 3 - k steering the
+-48.2 to -42.9 mV (sa_range). fault_aux_tail_ratio, the auxiliary tail at one finger of three in
+the layout script and the schematic, took the trim range to 25.9 (ff_hot) to 30.6 mV (fs_hot),
+under 30 mV at four corners (sa_range), and left the model's calibration residuals of 4.13 mV
+(ff_hot) and 4.03 mV (tt) (model_trim), so the model's row catches it by a thin margin. fault_logic, the decision of amplifier 3 - k steering the
 code of amplifier k, failed 14 checks of the logic bench. fault_layout of signoff/sense_amp.toml
 was caught by DRC.
 
 Over 1,000 amplifiers a corner calibrated by the model, with offsets drawn from the mean and sigma
-of sa_trim's amplifiers and the noise of sa_noise on every decision, 99.8 % (ff_hot, sf_hot) to
-100 % (ss_cold, fs_hot) end within 4 mV, and the worst at 4.10 mV (`make yield`, model;
-doc/yield.rst). None of the five beyond 4 mV sits at code 0 or 31: the noisy decisions, not the
-range, set the misses. Codes 0 and 31 reach 3.61 sigma from the mean offset at ff_hot and 5.00 to
-6.03 sigma elsewhere.
+of sa_trim's amplifiers and the noise of sa_noise on every decision, 99.2 % (ff_hot) to 100 % (tt,
+ss_cold) end within 4 mV, and the worst at 5.03 mV (fs_hot) (`make yield`, model; doc/yield.rst).
+None of the 16 beyond 4 mV sits at code 0 or 31: the noisy decisions, not the range, set the
+misses. Codes 0 and 31 reach 3.29 sigma from the mean offset at ff_hot and 4.28 to 5.15 sigma
+elsewhere.
 
 `make crossings` ran every bench of its list through at the five crossings of the specification's
 ranges with every row met (commit 6f1c755, segmented trim DAC, KLU solver; Crossings note). The
 model, model_trim, sa_noise, logic and flow benches have not been run at the crossings.
 
 The drawn sense amplifier alone (signoff/sense_amp.toml, extracted, in the same CI run) passes
-DRC, LVS, its planted fault fault_layout and its own row: +-8 mV resolves in 308.4 ps at tt, 550.9 ps at
-ss_cold and 220.4 ps at ff_hot with SAE from a kit buffer. Its area is 428 um2.
+DRC, LVS, its planted fault fault_layout and its own row: +-8 mV resolves in 262.4 ps at tt, 460.0 ps at
+ss_cold and 195.9 ps at ff_hot with SAE from a kit buffer. Its area is 428 um2.
 
 ![Sense amplifier layout](doc/sense_amp_layout.png)
 
