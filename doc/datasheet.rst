@@ -65,10 +65,10 @@ DOUT then holds until the next read. A write keeps its wordline up until CLK fal
 before READY are ignored.
 
 After RST_N rises the calibrator fires the sense amplifiers in every cycle with both inputs
-floating at VDD and sets the five bits of all four codes by successive approximation, two cycles
-a bit. READY rises at the 16th rising edge after reset release, 80 ns at 200 MHz, at every
-corner. The calibrator then stops its own clock with a latch-and-AND gate until RST_N falls
-again.
+floating at VDD and sets the five bits of all four codes by successive approximation, two cycles a
+bit. READY rises at the 16th rising edge after reset release, 80 ns at 200 MHz, at every corner.
+The codes are found once and held until RST_N falls again. The calibrator then stops its own clock
+with a latch-and-AND gate until RST_N falls again.
 
 With SLEEP high the ladders and the sense-amplifier bias are off and accesses are ignored, while
 the codes stay in the calibrator. The first access after SLEEP falls may start once four whole
@@ -290,6 +290,9 @@ amplifiers, at VDD and at the read common mode):
      - 2.32
      - 1.65
      - 0.46
+
+These residuals hold at the temperature and supply of the calibration. When either moves
+afterwards, each amplifier's offset moves with it, and a new calibration takes a pulse on RST_N.
 
 A calibrated amplifier resolves +-8 mV to full swing, into dout_latch, within 504.2 ps of SAE
 (sample 6) at ss_cold, against the specification's 600 ps. The 16 samples there have a mean of

@@ -79,12 +79,14 @@ SLEEP high the ladders and the sense-amplifier bias are off and accesses are ign
 the trim codes stay in the calibrator. The first access after SLEEP falls may start once four
 whole cycles have passed, at the fifth rising edge.
 
-After RST_N rises, the calibrator blocks every wordline and write and fires the sense amplifiers
-in every cycle. Precharge and equalize release as in a read, so both inputs float at VDD on the
-data lines of the selected column, and the calibrator sets the five bits of all four codes from
-the MSB, two cycles a bit. During the search every trial sits half a trim step low, so the residual
-after release lies within half a step. READY rises at the 16th rising edge after reset release
-(two for the reset synchroniser, four for bias and ladder settling, ten for the bits). The
+After RST_N rises, the calibrator blocks every wordline and write and fires the sense amplifiers in
+every cycle. Precharge and equalize release as in a read, so both inputs float at VDD on the data
+lines of the selected column, and the calibrator sets the five bits of all four codes from the MSB,
+two cycles a bit. During the search every trial sits half a trim step low, so the residual after
+release lies within half a step. READY rises at the 16th rising edge after reset release (two for
+the reset synchroniser, four for bias and ladder settling, ten for the bits). The codes are found
+once and held until RST_N falls again, so the residual offset holds at the temperature and supply
+of the calibration, and a new calibration after either has moved takes a pulse on RST_N. The
 ladders and bias stay on during calibration even when SLEEP is high. Once READY is high a
 latch-and-AND gate in the RTL stops the calibrator's clock, and RST_N falling opens it again,
 because its 31 flip-flops clocked in every read would take most of the read-power budget. The
