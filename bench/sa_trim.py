@@ -178,9 +178,8 @@ class Bench:
     def pause_run(self, index):
         """Paused resolve pairs at the found codes, in a run of their own after the trip runs.
 
-        At ss_cold the reset segment's codes change while the last resolve pulse ahead of it is still
-        resolving, so pulses appended to a trip run would shift resolve_ps. An unmeasured back-to-back
-        pair goes first, so that every paused pulse follows a decision of the other sign.
+        An unmeasured back-to-back pair goes first, so that every paused pulse follows a decision of
+        the other sign.
         """
         paused = {cycles: self.resolve_pulses(cycles) for cycles in PAUSES if self.paused[cycles] is None}
         pulses = self.resolve_pulses() + [pulse for pair in paused.values() for pulse in pair]
@@ -271,8 +270,8 @@ def write_detail(folder, codes, trips, bench, seconds, paused=True):
             handle.write(" ".join(fields) + "\n")
     with open(folder / "sa_trim_cpu.txt", "w") as handle:
         handle.write("run cpu_s pulses code_change paused\n")
-        for name, spent, pulses, change, paused in seconds:
-            handle.write(f"{name} {spent:.1f} {pulses} {int(change)} {paused}\n")
+        for name, spent, count, change, paused_count in seconds:
+            handle.write(f"{name} {spent:.1f} {count} {int(change)} {paused_count}\n")
 
 
 def main():

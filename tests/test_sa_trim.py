@@ -1,5 +1,6 @@
 import sys
 import tempfile
+import tomllib
 import unittest
 from pathlib import Path
 from unittest import mock
@@ -220,7 +221,6 @@ class CornerTest(unittest.TestCase):
                 sa_trim.environment()
 
     def test_pauses_run_at_the_corners_of_their_row(self):
-        import tomllib
         config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "ophel_macro.toml").read_text())
         row = next(spec for spec in config["spec"] if spec["name"] == "resolve_after_idle")
         self.assertEqual(set(row["corners"]), set(sa_trim.PAUSE_CORNERS))
