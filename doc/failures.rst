@@ -433,7 +433,13 @@ Tools and flow
   with either the present or the earlier amplifier, so the amplifier itself costs no more than
   before, and the calibration took 51 to 67 s a sample in the CI run of commit e69e760 (48
   minutes) on the machine of that day. The pause run is now made only at ss_cold, the corner of
-  the resolve_after_idle row.
+  the resolve_after_idle row. The CI run of commit d957d01, with that cut, printed the same
+  figures but took 4,526 s: every run took about a fifth longer than in the run before it on the
+  same machine (sa_trim's calibrations 80 to 123 s against 62 to 105 s, the checkerboard's parts
+  24 minutes against 20.5), 572 CPU minutes in all. CI stays over its 60 minutes on this machine,
+  and no cut that keeps every check whole has been made yet. The largest single costs are the
+  calibration in each of sa_trim's 80 samples (80 to 123 s) and in each of the checkerboard's
+  eight parts (19 of its 52 cycles).
 
 Model, logic and flow
 ---------------------

@@ -118,7 +118,7 @@ Icarus, and the noise is an estimate.
 | flow_violations | 0 | 0 | routed calibrator | flow |
 | flow_setup_slack | 0 ns min | 0.839 ns (slow), 1.520 ns (fast) | 5 % derate | flow |
 | flow_hold_slack | 0 ns min | 0.122 ns (fast), 0.291 ns (slow) | 5 % derate | flow |
-| model_committed_table (project) | 15 % max | 1.07 %, the committed tables | ss_cold | model |
+| model_committed_table (project) | 15 % max | 0.90 % with the committed tables made from the CI run of commit d85e61a (CI run of commit d957d01) | ss_cold | model |
 | model_trim_range (project) | 30 mV min | 35.53 mV (model) | ff_hot | model_trim |
 | model_trim_residual (project) | 4 mV max | 3.39 mV (model, noisy decisions; 1.41 mV at sf_hot) | ff_hot | model_trim |
 | calibrator_read_power (project) | 20 uW max | 15.7 uW after READY, routed, at tt | tt | flow |
@@ -236,35 +236,37 @@ compares them with their generators' output. The tables in model/tables are gene
 
 ## Simulation cost
 
-One ngspice thread a run. The figures are from the CI run of commit e69e760 on the eight cores: CPU seconds as sa_trim,
-the model bench and the flow record them for their own runs, and wall time from the run folders
-elsewhere, each run sharing the machine with seven to fourteen others.
+One ngspice thread a run. The figures are from the CI run of commit d957d01 on the eight cores: CPU seconds as sa_trim
+and the flow record them for their own runs, and wall time from the run folders elsewhere, each
+run sharing the machine with seven to fourteen others.
 
 | Bench | Runs in CI | Each | In all |
 |---|---|---|---|
-| sa_trim, 16 samples at five corners | 80 | 92 to 131 s CPU (means 100 s at fs_hot to 113 s at tt and ss_cold), 51 to 67 s of it the calibration | about 144 CPU minutes |
-| macro_checkerboard, eight parts of 52 cycles | 8 | 17.5 minutes wall | about 140 minutes |
-| macro_read, 54 cycles | 5 | 13.0 to 14.9 minutes wall | about 70 minutes |
-| model: block runs, a three-cycle read of the core and two model runs | 5 | 107 to 143 s CPU (3.3 to 4.6 minutes wall) | about 10 CPU minutes |
-| model_trim: trip points at four codes, sa_noise's analysis and the model's calibration | 5 | 1.3 to 1.8 minutes wall | about 8 minutes |
-| sa_range, five corners | 5 | 0.8 to 1.3 minutes wall | about 5 minutes |
-| faults: fault_trim_reversed and fault_aux_tail_ratio on sa_range, fault_aux_tail_ratio on model_trim, fault_logic | 16 | two cores a fault, all four together | 139 s wall at the end of the run |
-| flow: the stock flow on the calibrator, its timing and a gate-level power run | 1 | 73 s CPU on two cores, 2.1 minutes wall | about 2 minutes |
-| sa_noise | 5 | 23 to 28 s wall | about 2 minutes |
-| make test: unit tests and three forced-offset calibrations | 3 | 60 s wall for the step | about 3 minutes |
+| sa_trim, 16 samples at five corners | 80 | 150 to 252 s CPU (means 169 s at fs_hot to 229 s at ss_cold), 80 to 123 s of it the calibration and, at ss_cold only, 34 to 48 s the pause run | about 254 CPU minutes |
+| macro_checkerboard, eight parts of 52 cycles | 8 | 23.8 to 24.4 minutes wall | about 193 minutes |
+| macro_read, 54 cycles | 5 | 18.1 to 20.4 minutes wall | about 96 minutes |
+| model: block runs, a three-cycle read of the core and two model runs | 5 | 4.8 to 7.0 minutes wall | about 30 minutes |
+| model_trim: trip points at four codes, sa_noise's analysis and the model's calibration | 5 | 2.5 to 3.0 minutes wall | about 14 minutes |
+| sa_range, five corners | 5 | 1.4 to 1.9 minutes wall | about 8 minutes |
+| faults: fault_trim_reversed and fault_aux_tail_ratio on sa_range, fault_aux_tail_ratio on model_trim, fault_logic | 16 | two cores a fault, all four together | 265 s wall at the end of the run |
+| flow: the stock flow on the calibrator, its timing and a gate-level power run | 1 | 162 s CPU on two cores, 3.9 minutes wall | about 3 minutes |
+| sa_noise | 5 | 24 to 42 s wall | about 3 minutes |
+| make test: unit tests and three forced-offset calibrations | 3 | 90 s wall for the step | about 3 minutes |
 | logic, bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 91 | seconds | about 1 minute |
 
-That is about 390 minutes of runs on eight cores, and CI took 2,888 s (48 minutes), inside the
-60 minutes it must keep but over the 45 aimed at. The spec check took 2,667 s, and the planted
-faults, which signoff runs after every other check, 139 s more. A sa_trim sample still costs
-more than the 90 s aimed at; its calibration simulates 68 ns at about 0.85 s of CPU a
-nanosecond. Signoff starts the runs in the order of the rows, the locked ones first: macro_read
-(read_access) at once, then the sa_trim samples, sa_range and bitcell_snm, and the checkerboard
-(function_typical) once those have all started, 27 minutes after signoff began, so its parts end
-the spec check; the model, model_trim, flow and sa_noise runs share the cores with it. The
-order of the benches in signoff/ophel_macro.toml does not change this. Design failures, Tools
-and flow, has the five attempts on sa_trim's cost, and Model, logic and flow the faster trip
-search of sa_range and model_trim (seven or eight runs a corner in place of ten).
+That is about 570 CPU minutes on eight cores, and CI took 4,526 s (75 minutes), over the 60
+minutes it must keep. The spec check took 4,134 s, and the planted faults, which signoff runs
+after every other check, 265 s more. The CI run of commit d85e61a, with the same transistor runs
+and the pause run at every corner, took 3,805 s earlier the same day on this machine, and every
+run of the later one took about a fifth longer: a calibration of one sa_trim sample, alone on the
+machine, took 88 to 93 s of CPU with this amplifier or the earlier one, against 51 to 67 s in the
+CI run of commit e69e760. Signoff starts the runs in the order of the rows, the locked ones first:
+macro_read (read_access) at once, then the sa_trim samples, sa_range and bitcell_snm, and the
+checkerboard (function_typical) once those have all started, 45 minutes after signoff began, so
+its parts end the spec check; the model, model_trim, flow and sa_noise runs share the cores with
+it. The order of the benches in signoff/ophel_macro.toml does not change this. Design failures,
+Tools and flow, has the attempts on sa_trim's cost and on the CI time, and Model, logic and flow
+the faster trip search of sa_range and model_trim (seven or eight runs a corner in place of ten).
 
 The macro with its bench drivers and loads holds about 4,500 elements and 12,744 circuit
 equations. ngspice's KLU solver cuts the macro's matrix factor time to a third; side by side at
