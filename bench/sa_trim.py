@@ -194,30 +194,35 @@ class Bench:
         for cycles, pair in paused.items():
             self.measure_paused(table, cycles, pair)
 
-    def measure_resolve(self, table, pulses):
+    def timed_pair(self, table, pulses, points):
+        """Resolve times of a +8 mV and a -8 mV pulse and the differentials they reached.
+
+        The reached points are added to points either way, and the times are None where a pulse
+        missed its target by more than the slack.
+        """
         vdd = self.setting["vdd"]
         reached = [loop.differentials(table, pulse.window, vdd) for pulse in pulses]
         for amplifier in range(loop.AMPLIFIERS):
-            self.points["vdd"][amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
-                                              for pulse, values in zip(pulses, reached)]
+            points[amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
+                                  for pulse, values in zip(pulses, reached)]
         if not on_target(reached):
+            return None, reached
+        return [loop.resolve_times(table, pulse.window, [sign] * loop.AMPLIFIERS, vdd)
+                for pulse, sign in zip(pulses, (1, -1))], reached
+
+    def measure_resolve(self, table, pulses):
+        times, reached = self.timed_pair(table, pulses, self.points["vdd"])
+        if times is None:
             return
-        rising = loop.resolve_times(table, pulses[0].window, [1] * loop.AMPLIFIERS, vdd)
-        falling = loop.resolve_times(table, pulses[1].window, [-1] * loop.AMPLIFIERS, vdd)
-        self.resolve = max(rising + falling)
-        self.resolve_times = [rising, falling]
+        self.resolve = max(times[0] + times[1])
+        self.resolve_times = times
         self.reached = reached
 
     def measure_paused(self, table, cycles, pulses):
-        vdd = self.setting["vdd"]
-        reached = [loop.differentials(table, pulse.window, vdd) for pulse in pulses]
-        for amplifier in range(loop.AMPLIFIERS):
-            self.paused_points[cycles][amplifier] += [(pulse.differentials_ua[amplifier], values[amplifier])
-                                                      for pulse, values in zip(pulses, reached)]
-        if not on_target(reached):
+        times, reached = self.timed_pair(table, pulses, self.paused_points[cycles])
+        if times is None:
             return
-        self.paused[cycles] = [loop.resolve_times(table, pulse.window, [sign] * loop.AMPLIFIERS, vdd)
-                               for pulse, sign in zip(pulses, (1, -1))]
+        self.paused[cycles] = times
         self.paused_reached[cycles] = reached
 
     def trip_points(self):

@@ -160,9 +160,9 @@ def trip_stimuli(vdd, segments):
     """Sense pulses in segments of (codes of each amplifier, pulses); sets each pulse's window.
 
     The codes of a later segment change once the last pulse before it has ended, SAE fallen,
-    and its first pulse waits for the ladders to settle. A pulse's idle time keeps the previous pulse's cell
-    currents and precharge on, and its own currents start with its precharge, so its last
-    PRECHARGE before SAE is the same as a back-to-back pulse's.
+    and its first pulse waits for the ladders to settle. A pulse's idle time keeps the previous
+    pulse's cell currents and precharge on, and its own currents start with its precharge, so
+    its last PRECHARGE before SAE is the same as a back-to-back pulse's.
     """
     sense = [(0.0, 0.0)]
     codes = []
