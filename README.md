@@ -255,7 +255,7 @@ run sharing the machine with seven to fourteen others.
 | logic, bitcell_snm, bitcell_mismatch, signoff/sense_amp.toml | 91 | seconds | about 1 minute |
 
 That is about 570 CPU minutes on eight cores, and CI took 4,526 s (75 minutes), over the 60
-minutes it must keep. The spec check took 4,134 s, and the planted faults, which signoff runs
+minutes it must keep. sa_trim (254 CPU minutes) and the checkerboard (193) hold it there. The spec check took 4,134 s, and the planted faults, which signoff runs
 after every other check, 265 s more. The CI run of commit d85e61a, with the same transistor runs
 and the pause run at every corner, took 3,805 s earlier the same day on this machine, and every
 run of the later one took about a fifth longer: a calibration of one sa_trim sample, alone on the
